@@ -1,0 +1,33 @@
+PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all venv gmid loops calibrate test signoff clean
+
+all: rtl cosim
+
+include rtl/Makefile.inc
+
+venv: .venv/bin/python
+
+.venv/bin/python: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/python -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+gmid:
+	$(PYTHON) sizing/gmid.py
+
+loops:
+	$(PYTHON) sizing/loops.py
+
+calibrate: cosim
+	$(PYTHON) benches/calibrate.py --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,81 @@
+trim dac ratios
+.param vdd=1.8
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/trim_dac.spice
+
+.param code=0
+.param enable=1
+.param b0={code-2*floor(code/2)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)}
+.param b4={floor(code/16)-2*floor(code/32)}
+.param b5={floor(code/32)-2*floor(code/64)}
+.param b6={floor(code/64)-2*floor(code/128)}
+.param b7={floor(code/128)-2*floor(code/256)}
+
+vdd vdd 0 {vdd}
+
+* bias fixture, replaced by the core
+xpgu pgn pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 m=200 mult=200
+xpgc pg pc pgn vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=200 mult=200
+ipg pg 0 2u
+xpcd pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8
+ipc pc 0 80n
+
+* untrimmed copy
+xcu copy_source pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=200 mult=200
+xcc copy pc copy_source vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=200 mult=200
+vcopy copy 0 0.5
+
+* code and enable
+vd0 d0 0 {vdd*b0}
+vd1 d1 0 {vdd*b1}
+vd2 d2 0 {vdd*b2}
+vd3 d3 0 {vdd*b3}
+vd4 d4 0 {vdd*b4}
+vd5 d5 0 {vdd*b5}
+vd6 d6 0 {vdd*b6}
+vd7 d7 0 {vdd*b7}
+ven cal_en 0 {vdd*enable}
+
+xdac vdd 0 pg pc d0 d1 d2 d3 d4 d5 d6 d7 cal_en iout iramp trim_dac
+
+* oscillator mirror input
+viout iout load 0
+xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+viramp iramp 0 0.5
+
+.control
+set num_threads=1
+
+op
+let ratio = i(viout)/i(vcopy)
+echo "ratio_code0 = $&ratio"
+
+alterparam code=255
+reset
+op
+let ratio = i(viout)/i(vcopy)
+echo "ratio_code255 = $&ratio"
+
+dc viramp 0 1 0.1
+let current = i(viramp)
+let flat = 100*maximum(abs(current/current[5] - 1))
+echo "iramp_flat_pct = $&flat"
+
+alterparam code=85
+reset
+op
+let ratio = i(viramp)/i(viout)
+echo "iramp_over_iout = $&ratio"
+
+alterparam enable=0
+reset
+op
+let off = i(viramp)*1e9
+echo "iramp_off_na = $&off"
+.endc
+
+.end
