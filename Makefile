@@ -22,7 +22,7 @@ loops:
 	$(PYTHON) sizing/loops.py
 
 calibrate: cosim
-	$(PYTHON) benches/calibrate.py --corner tt
+	signoff sim signoff/thorncal.toml top --corner tt
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -29,7 +29,9 @@ rramp ramp inp 10k
 cramp inp 0 1p
 
 * strobe: 125 ns of hold, then 125 ns high
-vclk clk 0 pulse(0 {vdd} 125n 2n 2n 123n 250n)
+vclk clock 0 pulse(0 {vdd} 125n 2n 2n 123n 250n)
+vrun run 0 pwl(0 1 10u 1)
+bclk clk 0 v = v(clock)*v(run)
 ven en 0 pwl(0 {vdd} 1.2u {vdd})
 
 xdut vdd_dut 0 pg pc inp inn clk en out comp
@@ -66,12 +68,13 @@ echo offset_mv = $&offset
 let below = flip_inp - pitch*4 - 10m
 alter @vbase[dc] = $&below
 alter @vstep[dc] = 11m
+alter @vrun[pwl] = [ 0 1 560n 1 562n 0 ]
 alter @ven[pwl] = [ 0 1.8 600n 1.8 602n 0 ]
-tran 5n 1.2u
+tran 5n 2.5u
 let settled = 0.9*@vsupply[dc]
 meas tran delay trig v(clk) val=$&half rise=2 targ v(out) val=$&settled rise=1
 meas tran iq avg i(vdut) from=330n to=370n
-meas tran off avg i(vdut) from=1u to=1.2u
+meas tran off avg i(vdut) from=2.3u to=2.5u
 let comp_delay_ns = delay*1e9
 let comp_iq_ua = iq*1e6
 let comp_off_na = off*1e9

@@ -4,10 +4,12 @@ core untrimmed current
 .include ../spice/startup.spice
 .include ../spice/currgen.spice
 .include ../spice/core.spice
+.include ../spice/vgen.spice
 
 vdd vdd 0 {vdd}
 xcore vdd vdd 0 pg pc iu core
-viu iu 0 0.78
+viu iu iuv 0
+xvgen vdd 0 iuv vref vgen
 
 .control
 set num_threads=1

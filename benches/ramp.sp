@@ -42,48 +42,44 @@ xcomp vramp 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ stand-in, 20 fF
 .control
 set num_threads=1
 tran 1n 2600n
+linearize
 
-meas tran t_start when v(run)=0.9 rise=1
-meas tran t_stop when v(run)=0.9 fall=1
-meas tran i_out avg i(viout) from=1000n to=2000n
-let t_from = t_start + 20n
-let t_to = t_stop - 20n
-meas tran i_ramp avg i(viin) from=$&t_from to=$&t_to
+* sample index of a time: t/dt, run edges at 251 ns and 2251 ns
+let dt = 1n
+let k_start = 251
+let k_stop = 2251
+
+let i_out = mean(i(viout)[1000,2000])
+let i_ramp = mean(i(viin)[k_start+20,k_stop-20])
 let ratio = i_ramp/i_out
 echo "iramp_ratio = $&ratio"
 
-let t_after = t_stop + 150n
-meas tran v_end find v(vramp) at=$&t_after
+let v_end = v(vramp)[k_stop+150]
 echo "vramp_end_v = $&v_end"
 
+* the slow corner's larger capacitor ends the ramp below 0.78 V
 let v_top = v_end - 0.03
 if v_top > 0.78
   let v_top = 0.78
 end
-meas tran t_low when v(vramp)=0.05 rise=1
-meas tran t_top when v(vramp)=$&v_top rise=1
-meas tran v_low find v(vramp) at=$&t_low
-meas tran v_high find v(vramp) at=$&t_top
-meas tran q_ramp integ i(viin) from=$&t_low to=$&t_top
-let cap = q_ramp/(v_high - v_low)
+let span = k_stop - k_start + 1
+let k_low = k_start + mean(v(vramp)[k_start,k_stop] lt 0.05)*span
+let k_top = k_start + mean(v(vramp)[k_start,k_stop] lt v_top)*span
+let q_ramp = mean(i(viin)[k_low,k_top])*(k_top - k_low)*dt
+let cap = q_ramp/(v(vramp)[k_top] - v(vramp)[k_low])
 let cap_ff = cap*1e15
 echo "cap_per_volt_ff = $&cap_ff"
 
-let t_a = t_start + 50n
-let t_b = t_start + 250n
-meas tran v_a find v(vramp) at=$&t_a
-meas tran v_b find v(vramp) at=$&t_b
-let t_before = t_start - 20n
-meas tran v_before find v(vramp) at=$&t_before
-let v_line = v_a - (v_b - v_a)*(t_a - t_start)/(t_b - t_a)
+let v_before = v(vramp)[k_start-20]
+let v_a = v(vramp)[k_start+50]
+let v_b = v(vramp)[k_start+250]
+let v_line = v_a - (v_b - v_a)*50/200
 let q_start = (v_line - v_before)*cap*1e15
 echo "charge_start_fc = $&q_start"
 
-let t_c = t_stop - 250n
-let t_d = t_stop - 50n
-meas tran v_c find v(vramp) at=$&t_c
-meas tran v_d find v(vramp) at=$&t_d
-let v_line = v_d + (v_d - v_c)*(t_stop - t_d)/(t_d - t_c)
+let v_c = v(vramp)[k_stop-250]
+let v_d = v(vramp)[k_stop-50]
+let v_line = v_d + (v_d - v_c)*50/200
 let q_stop = (v_end - v_line)*cap*1e15
 echo "charge_stop_fc = $&q_stop"
 .endc

@@ -1,5 +1,5 @@
 * drawn core: start-up and current generator
 .subckt core vdd vsu vss pg pc iu
-xstartup vdd vsu vss na nbd na nbd out vcn startup
-xcurrgen vdd vss pg pc iu na nbd out vcn currgen
+xstartup vdd vsu vss pa pb na nbd out vcn startup
+xcurrgen vdd vss pg pc iu na nbd out vcn pa pb currgen
 .ends core

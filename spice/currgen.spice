@@ -1,5 +1,5 @@
 * current generator: loops a and b, subtractor, pg line
-.subckt currgen vdd vss pg pc iu na nbd out vcn
+.subckt currgen vdd vss pg pc iu na nbd out vcn pa pb
 * loop a, nfet_01v8 pair 1:8, loops.csv row a_reg_k8
 xma1 na na vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=4 mult=4 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ weak inversion, gm/ID 24 at 0.3 uA a finger
 xma2 ka na sa vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=32 mult=32 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ K = 8 from the loop table

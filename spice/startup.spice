@@ -1,17 +1,20 @@
 * start-up: injects into both loops, the cascode bias and the output node until both loops conduct
 .subckt startup vdd vsu vss sense_a sense_b inj_a inj_b inj_out inj_bias
-* pull-up stack, a few nA once the loops run
-xps1 vsu vsu st1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ three diodes keep the static current in the nA range at ff 85 C
-xps2 st1 st1 st2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xps3 st2 st2 st vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* loop sense, conducts only when both loops do
+xsa sa_mid sense_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/16 copy of loop a, about 80 nA
+xsb on sense_b sa_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unity copy of loop b in series
+xsd1 on on on1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ three diodes lift on above 1.3 V
+xsd2 on1 on1 on2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsd3 on2 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* both loops must conduct to pull st low
-xns1 st sense_a sn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ lvt, on hard at the loop's 0.45 V gate
-xns2 sn sense_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* injection enable, st high until on rises
+* the pull-up is hvt so it stays off with on 0.6 V below vsu at ff 85 C
+xstp st on vsu vsu sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstn st on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * injection from vsu
-xni1 vsu st inj_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ a few uA while st is high
-xni2 vsu st inj_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xni3 vsu st inj_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ out mirror pulls pg down with 4x this
-xni4 vsu st inj_bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ opens the nmos cascodes
+xni1 vsu st inj_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a few uA while st is high
+xni2 vsu st inj_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xni3 vsu st inj_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ out mirror pulls pg down with twice this
+xni4 vsu st inj_bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ opens the nmos cascodes
 .ends startup

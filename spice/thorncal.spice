@@ -24,7 +24,7 @@ abridge_out [done_d cal_en_d comp_clk_d run_d rst_d d7_d d6_d d5_d d4_d d3_d d2_
 + [done_g cal_en comp_clk run rst d7 d6 d5 d4 d3 d2 d1 d0] bridge_out
 .model bridge_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1e-10 fall_delay=1e-10
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=1e-9 t_fall=1e-9
-.model cal_logic d_cosim simulation="build/rtl/thorncal_cal_cosim.so"
+.model cal_logic d_cosim simulation="$ROOT/build/rtl/thorncal_cal_cosim.so"
 
 * done pin buffer
 xdone1n doneb done_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
