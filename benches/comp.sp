@@ -2,7 +2,6 @@ comp bench: offset, supply current and decision delay
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/comp.spice
 .param vdd=1.8
-.option reltol=1e-4
 
 vsupply vdd 0 {vdd}
 vdut vdd vdd_dut 0
@@ -20,10 +19,11 @@ rref ref inn 10k
 cref inn 0 1p
 
 * staircase on inp, one level per strobe, stepping right after clk falls
-vbase ramp_base 0 0.75
+vbase ramp_base 0 0.744
 vstep ramp_step 0 8m
 vlevel ramp_level 0 pwl(0 0 255n 0 257n 1 505n 1 507n 2 755n 2 757n 3 1005n 3 1007n 4
-+ 1255n 4 1257n 5 1505n 5 1507n 6 1755n 6 1757n 7)
++ 1255n 4 1257n 5 1505n 5 1507n 6 1755n 6 1757n 7 2005n 7 2007n 8 2255n 8 2257n 9
++ 2505n 9 2507n 10)
 bramp ramp 0 v = v(ramp_base) + v(ramp_step)*v(ramp_level)
 rramp ramp inp 10k
 cramp inp 0 1p
@@ -43,35 +43,49 @@ xload_p sense out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 .control
 set num_threads=1
 option noinit
-let half = @vsupply[dc]/2
+* the decision within 0.1 mV of threshold must not hang on integration error
+option reltol=1e-5
+let high = @vsupply[dc]
+let half = high/2
+let levels = 11
 let pitch = 8m
-let start = 0.75
+let start = 0.744
 let pass = 0
 
-* three passes of 8 strobes, each at an eighth of the step before
+* three staircases of 11 strobes, each an eighth as steep and starting just below the last
 while pass < 3
   alter @vbase[dc] = $&start
   alter @vstep[dc] = $&pitch
-  tran 5n 1.999u
-  meas tran flip_time when v(out)=$&half rise=1
-  let strobe = 125n + 250n*floor((flip_time - 125n)/250n)
-  meas tran flip_inp find v(inp) at=$&strobe
-  meas tran flip_inn find v(inn) at=$&strobe
-  let start = flip_inp - 7*pitch/8
+  tran 5n 2.75u 0 2n
+  linearize v(out) v(inp) v(inn)
+  let first = levels
+  let level = levels - 1
+  while level >= 0
+    if v(out)[45 + 50*level] > half
+      let first = level
+    end
+    let level = level - 1
+  end
+  let flip_inp = start + first*pitch
+  let flip_inn = v(inn)[24 + 50*first]
+  if first < levels
+    let flip_inp = v(inp)[24 + 50*first]
+  end
+  let start = flip_inp - pitch - pitch/8
   let pitch = pitch/8
   let pass = pass + 1
 end
 let offset = (flip_inp - flip_inn)*1000
 echo offset_mv = $&offset
 
-* 1 mV overdrive after a low decision, then disable
-let below = flip_inp - pitch*4 - 10m
+* a low decision, then 1 mV of overdrive, then disabled with the strobe stopped
+let below = flip_inp - 4*pitch - 10m
 alter @vbase[dc] = $&below
 alter @vstep[dc] = 11m
 alter @vrun[pwl] = [ 0 1 560n 1 562n 0 ]
-alter @ven[pwl] = [ 0 1.8 600n 1.8 602n 0 ]
-tran 5n 2.5u
-let settled = 0.9*@vsupply[dc]
+alter @ven[pwl] = [ 0 $&high 600n $&high 602n 0 ]
+tran 5n 2.5u 0 2n
+let settled = 0.9*high
 meas tran delay trig v(clk) val=$&half rise=2 targ v(out) val=$&settled rise=1
 meas tran iq avg i(vdut) from=330n to=370n
 meas tran off avg i(vdut) from=2.3u to=2.5u

@@ -39,6 +39,9 @@ xramp vdd 0 iin rst run vramp ramp
 * comparator input load
 xcomp vramp 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ stand-in, 20 fF
 
+* trapezoidal integration rings on i(viin); gear keeps its samples clean
+.options method=gear
+
 .control
 set num_threads=1
 tran 1n 2600n

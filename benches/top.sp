@@ -54,7 +54,7 @@ meas tran level4 find v(xdut.d4) at=$&to
 meas tran level5 find v(xdut.d5) at=$&to
 meas tran level6 find v(xdut.d6) at=$&to
 meas tran level7 find v(xdut.d7) at=$&to
-let code = (level0 > 0.9)*1 + (level1 > 0.9)*2 + (level2 > 0.9)*4 + (level3 > 0.9)*8 + (level4 > 0.9)*16 + (level5 > 0.9)*32 + (level6 > 0.9)*64 + (level7 > 0.9)*128
+let code = (level0 gt 0.9)*1 + (level1 gt 0.9)*2 + (level2 gt 0.9)*4 + (level3 gt 0.9)*8 + (level4 gt 0.9)*16 + (level5 gt 0.9)*32 + (level6 gt 0.9)*64 + (level7 gt 0.9)*128
 let error = (iosc*16*125n/(cap*vrefavg) - 1)*100
 let idd = -isupply*1e6
 let cap_pf = cap*1e12

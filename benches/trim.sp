@@ -60,7 +60,7 @@ op
 let ratio = i(viout)/i(vcopy)
 echo "ratio_code255 = $&ratio"
 
-dc viramp 0 1 0.1
+dc viramp 0 1.2 0.1
 let current = i(viramp)
 let flat = 100*maximum(abs(current/current[5] - 1))
 echo "iramp_flat_pct = $&flat"

@@ -11,13 +11,16 @@ xutn runp runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xutp runp runb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
 
 * run steering
-* both switches are the same lvt pfet, so iin sits at one gate drive above vss on either side and does not jump at the run edges
-xsr vramp runb iin vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 8.5 at 3.7 uA from the pfet_01v8_lvt table, 0.7 fC of channel charge
-xsd vss runp iin vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the run switch
+* both switches are the same lvt pfet, so iin sits one gate drive above vss on either side and does not jump at the run edges
+* the narrow long switch holds iin near 1 V, which keeps the dac's cascode drains from following vramp and taking its charge
+xsr vramp runb iin vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/ID 4.5 at 4.8 uA/um from the pfet_01v8_lvt table, 1.8 fC of channel
+xsd vss runp iin vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the run switch
 
 * reset
 xrs vramp rstp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 kohm, 20 ns on 5 pF; l=0.5 keeps leakage near 1e-13 A/um
 
 * ramp capacitor
 xc vramp vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4 mult=4 $ 25 x 25 um effective, 2 fF/um^2, 1.25 pF each
+
+* wire load: iin from the dac and vramp to the comparator, a few fF each, left to extraction
 .ends ramp

@@ -1,65 +1,200 @@
-.subckt trim_dac_bit vdd vss pg pc ramp_pc d en iout iramp units=1
-
-* code inverters
-xdbn db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
-xdbp db d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
-xdtn dt db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
-xdtp dt db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
-
-* ramp half gating
-xonp ramp_on_b dt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverters
-xonq ramp_on_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverters
-xonn ramp_on_b dt on_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xonm on_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xdmp ramp_dump_b db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverters
-xdmq ramp_dump_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverters
-xdmn ramp_dump_b db dump_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xdmm dump_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-
-* output half
-xou out_source pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={units} mult={units} $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
-xoc out_cascode pc out_source vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={units} mult={units} $ unit cascode, gm/ID 17 from the pfet_01v8 table
-xos iout db out_cascode vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.28 uA from the pfet_01v8_lvt table, 30 mV drop at 1.0 V out
-xod vss dt out_cascode vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
-
-* ramp half
-xru ramp_source pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={units} mult={units} $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
-xrc ramp_cascode ramp_pc ramp_source vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={units} mult={units} $ unit cascode, gm/ID 17 from the pfet_01v8 table
-xrs iramp ramp_on_b ramp_cascode vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
-xrd vss ramp_dump_b ramp_cascode vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
-.ends trim_dac_bit
-
 .subckt trim_dac vdd vss pg pc d0 d1 d2 d3 d4 d5 d6 d7 cal_en iout iramp
 
 * enable inverters
-xebn enb cal_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
-xebp enb cal_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
-xetn en enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled, drives eight bit gates
-xetp en enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled, drives eight bit gates
+xenbn enb cal_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+xenbp enb cal_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
+xentn en enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled, drives 18 gates
+xentp en enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled, drives 18 gates
 
 * ramp half cascode gate
-* the ramp half's switches leak a few nA with cal_en low, so its cascodes are also cut by pulling their gates to vdd
+* with cal_en low the open lvt switches still leak a few nA, so the ramp half's cascode gates are pulled to vdd as well
 xpcn ramp_pc en pc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, carries no dc current
 xpcp ramp_pc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, carries no dc current
 
 * fixed part, 115 units each half
 xfou fixed_out_source pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=115 mult=115 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
-xfoc fixed_out_cascode pc fixed_out_source vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=115 mult=115 $ unit cascode, gm/ID 17 from the pfet_01v8 table
-* held on so that both halves see the same switch in series
+xfoc fixed_out_cascode pc fixed_out_source vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=115 mult=115 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+* held on so that both halves have the same switch in series
 xfos iout vss fixed_out_cascode vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.15 uA from the pfet_01v8_lvt table
 xfru fixed_ramp_source pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=115 mult=115 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
-xfrc fixed_ramp_cascode ramp_pc fixed_ramp_source vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=115 mult=115 $ unit cascode, gm/ID 17 from the pfet_01v8 table
+xfrc fixed_ramp_cascode ramp_pc fixed_ramp_source vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=115 mult=115 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 xfrs iramp enb fixed_ramp_cascode vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.15 uA from the pfet_01v8_lvt table
 
-* binary bits
-xb0 vdd vss pg pc ramp_pc d0 en iout iramp trim_dac_bit units=1
-xb1 vdd vss pg pc ramp_pc d1 en iout iramp trim_dac_bit units=2
-xb2 vdd vss pg pc ramp_pc d2 en iout iramp trim_dac_bit units=4
-xb3 vdd vss pg pc ramp_pc d3 en iout iramp trim_dac_bit units=8
-xb4 vdd vss pg pc ramp_pc d4 en iout iramp trim_dac_bit units=16
-xb5 vdd vss pg pc ramp_pc d5 en iout iramp trim_dac_bit units=32
-xb6 vdd vss pg pc ramp_pc d6 en iout iramp trim_dac_bit units=64
-xb7 vdd vss pg pc ramp_pc d7 en iout iramp trim_dac_bit units=128
+* bit 0, 1 unit each half
+xd0bn d0_b d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+xd0bp d0_b d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
+xd0tn d0_t d0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+xd0tp d0_t d0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
+xon0p ramp_on_b0 d0_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xon0q ramp_on_b0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xon0n ramp_on_b0 d0_t on_mid0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xon0m on_mid0 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xdm0p ramp_dump_b0 d0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xdm0q ramp_dump_b0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xdm0n ramp_dump_b0 d0_b dump_mid0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xdm0m dump_mid0 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xou0 out_source0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 mult=1 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xoc0 out_cascode0 pc out_source0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 mult=1 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+xos0 iout d0_b out_cascode0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.28 uA from the pfet_01v8_lvt table, 30 mV drop at 1.0 V out
+xod0 vss d0_t out_cascode0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+xru0 ramp_source0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 mult=1 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xrc0 ramp_cascode0 ramp_pc ramp_source0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 mult=1 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+xrs0 iramp ramp_on_b0 ramp_cascode0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+xrd0 vss ramp_dump_b0 ramp_cascode0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
 
-* wire load: pg and pc cross both halves, about 60 fF each from routing, left to extraction
+* bit 1, 2 units each half
+xd1bn d1_b d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+xd1bp d1_b d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
+xd1tn d1_t d1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+xd1tp d1_t d1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
+xon1p ramp_on_b1 d1_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xon1q ramp_on_b1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xon1n ramp_on_b1 d1_t on_mid1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xon1m on_mid1 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xdm1p ramp_dump_b1 d1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xdm1q ramp_dump_b1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xdm1n ramp_dump_b1 d1_b dump_mid1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xdm1m dump_mid1 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xou1 out_source1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xoc1 out_cascode1 pc out_source1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+xos1 iout d1_b out_cascode1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.28 uA from the pfet_01v8_lvt table, 30 mV drop at 1.0 V out
+xod1 vss d1_t out_cascode1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+xru1 ramp_source1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xrc1 ramp_cascode1 ramp_pc ramp_source1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+xrs1 iramp ramp_on_b1 ramp_cascode1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+xrd1 vss ramp_dump_b1 ramp_cascode1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+
+* bit 2, 4 units each half
+xd2bn d2_b d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+xd2bp d2_b d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
+xd2tn d2_t d2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+xd2tp d2_t d2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
+xon2p ramp_on_b2 d2_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xon2q ramp_on_b2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xon2n ramp_on_b2 d2_t on_mid2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xon2m on_mid2 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xdm2p ramp_dump_b2 d2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xdm2q ramp_dump_b2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xdm2n ramp_dump_b2 d2_b dump_mid2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xdm2m dump_mid2 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xou2 out_source2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xoc2 out_cascode2 pc out_source2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+xos2 iout d2_b out_cascode2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.28 uA from the pfet_01v8_lvt table, 30 mV drop at 1.0 V out
+xod2 vss d2_t out_cascode2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+xru2 ramp_source2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xrc2 ramp_cascode2 ramp_pc ramp_source2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+xrs2 iramp ramp_on_b2 ramp_cascode2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+xrd2 vss ramp_dump_b2 ramp_cascode2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+
+* bit 3, 8 units each half
+xd3bn d3_b d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+xd3bp d3_b d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
+xd3tn d3_t d3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+xd3tp d3_t d3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
+xon3p ramp_on_b3 d3_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xon3q ramp_on_b3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xon3n ramp_on_b3 d3_t on_mid3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xon3m on_mid3 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xdm3p ramp_dump_b3 d3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xdm3q ramp_dump_b3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xdm3n ramp_dump_b3 d3_b dump_mid3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xdm3m dump_mid3 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xou3 out_source3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xoc3 out_cascode3 pc out_source3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+xos3 iout d3_b out_cascode3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.28 uA from the pfet_01v8_lvt table, 30 mV drop at 1.0 V out
+xod3 vss d3_t out_cascode3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+xru3 ramp_source3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xrc3 ramp_cascode3 ramp_pc ramp_source3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+xrs3 iramp ramp_on_b3 ramp_cascode3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+xrd3 vss ramp_dump_b3 ramp_cascode3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+
+* bit 4, 16 units each half
+xd4bn d4_b d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+xd4bp d4_b d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
+xd4tn d4_t d4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+xd4tp d4_t d4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
+xon4p ramp_on_b4 d4_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xon4q ramp_on_b4 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xon4n ramp_on_b4 d4_t on_mid4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xon4m on_mid4 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xdm4p ramp_dump_b4 d4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xdm4q ramp_dump_b4 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xdm4n ramp_dump_b4 d4_b dump_mid4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xdm4m dump_mid4 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xou4 out_source4 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xoc4 out_cascode4 pc out_source4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+xos4 iout d4_b out_cascode4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.28 uA from the pfet_01v8_lvt table, 30 mV drop at 1.0 V out
+xod4 vss d4_t out_cascode4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+xru4 ramp_source4 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xrc4 ramp_cascode4 ramp_pc ramp_source4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+xrs4 iramp ramp_on_b4 ramp_cascode4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+xrd4 vss ramp_dump_b4 ramp_cascode4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+
+* bit 5, 32 units each half
+xd5bn d5_b d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+xd5bp d5_b d5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
+xd5tn d5_t d5_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+xd5tp d5_t d5_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
+xon5p ramp_on_b5 d5_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xon5q ramp_on_b5 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xon5n ramp_on_b5 d5_t on_mid5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xon5m on_mid5 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xdm5p ramp_dump_b5 d5_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xdm5q ramp_dump_b5 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xdm5n ramp_dump_b5 d5_b dump_mid5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xdm5m dump_mid5 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xou5 out_source5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xoc5 out_cascode5 pc out_source5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+xos5 iout d5_b out_cascode5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.28 uA from the pfet_01v8_lvt table, 30 mV drop at 1.0 V out
+xod5 vss d5_t out_cascode5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+xru5 ramp_source5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xrc5 ramp_cascode5 ramp_pc ramp_source5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+xrs5 iramp ramp_on_b5 ramp_cascode5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+xrd5 vss ramp_dump_b5 ramp_cascode5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+
+* bit 6, 64 units each half
+xd6bn d6_b d6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+xd6bp d6_b d6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
+xd6tn d6_t d6_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+xd6tp d6_t d6_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
+xon6p ramp_on_b6 d6_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xon6q ramp_on_b6 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xon6n ramp_on_b6 d6_t on_mid6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xon6m on_mid6 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xdm6p ramp_dump_b6 d6_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xdm6q ramp_dump_b6 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xdm6n ramp_dump_b6 d6_b dump_mid6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xdm6m dump_mid6 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xou6 out_source6 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xoc6 out_cascode6 pc out_source6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+xos6 iout d6_b out_cascode6 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.28 uA from the pfet_01v8_lvt table, 30 mV drop at 1.0 V out
+xod6 vss d6_t out_cascode6 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+xru6 ramp_source6 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xrc6 ramp_cascode6 ramp_pc ramp_source6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+xrs6 iramp ramp_on_b6 ramp_cascode6 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+xrd6 vss ramp_dump_b6 ramp_cascode6 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+
+* bit 7, 128 units each half
+xd7bn d7_b d7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+xd7bp d7_b d7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
+xd7tn d7_t d7_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load
+xd7tp d7_t d7_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a mid-rail trip
+xon7p ramp_on_b7 d7_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xon7q ramp_on_b7 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xon7n ramp_on_b7 d7_t on_mid7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xon7m on_mid7 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xdm7p ramp_dump_b7 d7_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xdm7q ramp_dump_b7 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
+xdm7n ramp_dump_b7 d7_b dump_mid7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xdm7m dump_mid7 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xou7 out_source7 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=128 mult=128 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xoc7 out_cascode7 pc out_source7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=128 mult=128 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+xos7 iout d7_b out_cascode7 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.28 uA from the pfet_01v8_lvt table, 30 mV drop at 1.0 V out
+xod7 vss d7_t out_cascode7 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+xru7 ramp_source7 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=128 mult=128 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xrc7 ramp_cascode7 ramp_pc ramp_source7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=128 mult=128 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+xrs7 iramp ramp_on_b7 ramp_cascode7 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+xrd7 vss ramp_dump_b7 ramp_cascode7 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
+
+* wire load: pg, pc and ramp_pc cross both halves, about 60 fF each of routing, left to extraction
 .ends trim_dac
