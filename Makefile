@@ -1,4 +1,4 @@
-PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
+PYTHON := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -15,16 +15,16 @@ venv: .venv/bin/python
 	.venv/bin/python -m pip install --no-cache-dir -q -r requirements.txt
 	touch $@
 
-gmid:
+gmid: venv
 	$(PYTHON) sizing/gmid.py
 
-loops:
+loops: venv
 	$(PYTHON) sizing/loops.py
 
 calibrate: cosim
 	signoff sim signoff/thorncal.toml top --corner tt
 
-test: all
+test: venv all
 	$(PYTHON) -m pytest -q tests
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -1,17 +1,17 @@
 comp bench: offset, supply current and decision delay
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/startup.spice
+.include ../spice/currgen.spice
+.include ../spice/core.spice
 .include ../spice/comp.spice
 .param vdd=1.8
 
 vsupply vdd 0 {vdd}
 vdut vdd vdd_dut 0
 
-* bias fixture, replaced by the core
-xpgu pgn pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 m=200 mult=200
-xpgc pg pc pgn vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=200 mult=200
-ipg pg 0 2u
-xpcd pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8
-ipc pc 0 80n
+* core
+xcore vdd vdd 0 pg pc iu core
+viu iu 0 0.77
 
 * vref stand-in
 vref ref 0 0.78
@@ -28,11 +28,11 @@ bramp ramp 0 v = v(ramp_base) + v(ramp_step)*v(ramp_level)
 rramp ramp inp 10k
 cramp inp 0 1p
 
-* strobe: 125 ns of hold, then 125 ns high
+* strobe: 125 ns of hold, then 125 ns high, gated by run
 vclk clock 0 pulse(0 {vdd} 125n 2n 2n 123n 250n)
 vrun run 0 pwl(0 1 10u 1)
 bclk clk 0 v = v(clock)*v(run)
-ven en 0 pwl(0 {vdd} 1.2u {vdd})
+ven en 0 pwl(0 {vdd} 10u {vdd})
 
 xdut vdd_dut 0 pg pc inp inn clk en out comp
 
@@ -43,7 +43,7 @@ xload_p sense out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 .control
 set num_threads=1
 option noinit
-* the decision within 0.1 mV of threshold must not hang on integration error
+* tighter than the default, or decisions within 0.1 mV of threshold follow the time step
 option reltol=1e-5
 let high = @vsupply[dc]
 let half = high/2
@@ -75,7 +75,7 @@ while pass < 3
   let pitch = pitch/8
   let pass = pass + 1
 end
-let offset = (flip_inp - flip_inn)*1000
+let offset = floor((flip_inp - flip_inn)*1e6 + 0.5)/1000
 echo offset_mv = $&offset
 
 * a low decision, then 1 mV of overdrive, then disabled with the strobe stopped
@@ -86,7 +86,7 @@ alter @vrun[pwl] = [ 0 1 560n 1 562n 0 ]
 alter @ven[pwl] = [ 0 $&high 600n $&high 602n 0 ]
 tran 5n 2.5u 0 2n
 let settled = 0.9*high
-meas tran delay trig v(clk) val=$&half rise=2 targ v(out) val=$&settled rise=1
+meas tran delay trig v(clk) val=$&half rise=2 targ v(out) val=$&settled td=300n rise=1
 meas tran iq avg i(vdut) from=330n to=370n
 meas tran off avg i(vdut) from=2.3u to=2.5u
 let comp_delay_ns = delay*1e9

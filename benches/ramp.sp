@@ -1,17 +1,18 @@
 ramp charge and capacitance
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/startup.spice
+.include ../spice/currgen.spice
+.include ../spice/core.spice
 .include ../spice/trim_dac.spice
 .include ../spice/ramp.spice
+.include ../spice/comp.spice
 
 vdd vdd 0 {vdd}
 
-* bias fixture, replaced by the core
-xpgu pgn pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 m=200 mult=200
-xpgc pg pc pgn vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=200 mult=200
-ipg pg 0 2u
-xpcd pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8
-ipc pc 0 80n
+* core
+xcore vdd vdd 0 pg pc iu core
+viu iu 0 0.77
 
 * code 0x55
 vd0 d0 0 {vdd}
@@ -36,8 +37,9 @@ vrun run 0 pwl(0 0 250n 0 252n {vdd} 2250n {vdd} 2252n 0)
 viin iramp iin 0
 xramp vdd 0 iin rst run vramp ramp
 
-* comparator input load
-xcomp vramp 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ stand-in, 20 fF
+* comparator input load, enabled and not strobed
+vinn inn 0 0.78
+xcomp vdd 0 pg pc vramp inn 0 cal_en compout comp
 
 * trapezoidal integration rings on i(viin); gear keeps its samples clean
 .options method=gear

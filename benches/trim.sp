@@ -1,6 +1,9 @@
 trim dac ratios
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/startup.spice
+.include ../spice/currgen.spice
+.include ../spice/core.spice
 .include ../spice/trim_dac.spice
 
 .param code=0
@@ -16,17 +19,11 @@ trim dac ratios
 
 vdd vdd 0 {vdd}
 
-* bias fixture, replaced by the core
-xpgu pgn pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 m=200 mult=200
-xpgc pg pc pgn vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=200 mult=200
-ipg pg 0 2u
-xpcd pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8
-ipc pc 0 80n
+* core
+xcore vdd vdd 0 pg pc iu core
 
-* untrimmed copy
-xcu copy_source pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=200 mult=200
-xcc copy pc copy_source vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=200 mult=200
-vcopy copy 0 0.5
+* untrimmed copy into vgen's level
+vcopy iu 0 0.77
 
 * code and enable
 vd0 d0 0 {vdd*b0}

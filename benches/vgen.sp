@@ -1,25 +1,24 @@
 vgen reference voltage
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/startup.spice
+.include ../spice/currgen.spice
+.include ../spice/core.spice
 .include ../spice/vgen.spice
+.include ../spice/comp.spice
 
 vdd vdd 0 {vdd}
 
-* bias fixture, replaced by the core
-xpgu pgn pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 m=200 mult=200
-xpgc pg pc pgn vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=200 mult=200
-ipg pg 0 2u
-xpcd pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8
-ipc pc 0 80n
+* core
+xcore vdd vdd 0 pg pc iu core
 
-* untrimmed copy
-xcu copy_source pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=200 mult=200
-xcc iu pc copy_source vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=200 mult=200
 
 xvgen vdd 0 iu vref vgen
 
-* comparator input load
-xcomp vref 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ stand-in, 20 fF
+* comparator input load, enabled and not strobed
+vinp inp 0 0.7
+ven en 0 {vdd}
+xcomp vdd 0 pg pc inp vref 0 en compout comp
 
 .control
 set num_threads=1

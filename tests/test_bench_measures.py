@@ -1,0 +1,89 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+def control(bench):
+    text = (BENCHES / f"{bench}.sp").read_text()
+    start = text.index(".control")
+    end = text.index(".endc") + len(".endc")
+    return text[start:end]
+
+
+def measure(bench, case, tmp_path):
+    """Run a bench's own measurements on a stand-in circuit and return its figures."""
+    deck = tmp_path / f"{bench}.sp"
+    deck.write_text(f"{bench} measurement on {case}\n{(CASES / case).read_text()}\n{control(bench)}\n.end\n")
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    figures = {}
+    for line in run.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures, run.stdout + run.stderr
+
+
+def test_line_rising(tmp_path):
+    figures, _ = measure("core_line", "core_line_rising.sp", tmp_path)
+    expected = 0.1 * 0.36 / (1 + 0.18) / 0.36 * 100
+    assert figures["line_pct_v"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_line_falling(tmp_path):
+    figures, _ = measure("core_line", "core_line_falling.sp", tmp_path)
+    expected = 0.1 * 0.36 / (1 - 0.18) / 0.36 * 100
+    assert figures["line_pct_v"] == pytest.approx(expected, rel=1e-3)
+
+
+def box(values):
+    return (max(values) - min(values)) / (sum(values) / len(values)) / 105 * 1e6
+
+
+def test_temperature_drift(tmp_path):
+    figures, _ = measure("core_temp", "core_temp_tc.sp", tmp_path)
+    temps = range(-20, 86, 5)
+    current = [1 / (1e3 * (1 + 1e-3 * (t - 27))) for t in temps]
+    vref = [(1 + -2e-3 * (t - 27)) / (2 + -2e-3 * (t - 27)) for t in temps]
+    ratio = [i / v for i, v in zip(current, vref)]
+    assert figures["drift_ppm_c"] == pytest.approx(box(current), rel=2e-3)
+    assert figures["ratio_drift_ppm_c"] == pytest.approx(box(ratio), rel=2e-3)
+
+
+def test_calibrated_error(tmp_path):
+    figures, _ = measure("top", "top_known.sp", tmp_path)
+    assert figures["cal_error_pct"] == pytest.approx((2e-6 * 16 * 125e-9 / (5e-12 * 0.78) - 1) * 100, abs=1e-3)
+    assert figures["code"] == 0b10100101
+    assert figures["idd_ua"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["cap_pf"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_calibrated_error_below(tmp_path):
+    figures, _ = measure("top", "top_slow.sp", tmp_path)
+    assert figures["cal_error_pct"] == pytest.approx((1.8e-6 * 16 * 125e-9 / (4e-12 * 0.8) - 1) * 100, abs=1e-3)
+    assert figures["code"] == 0
+
+
+def test_calibration_without_done_gives_no_figure(tmp_path):
+    figures, log = measure("top", "top_no_done.sp", tmp_path)
+    assert "cal_error_pct" not in figures
+    assert "idd_ua" not in figures
+    assert "rror" in log
+
+
+def test_startup_settling(tmp_path):
+    figures, _ = measure("startup", "startup_known.sp", tmp_path)
+    assert figures["settle_error_pct"] == pytest.approx(
+        (math.exp(-4) - math.exp(-9) + math.exp(-10)) / (1 - math.exp(-9) + math.exp(-10)) * 100, rel=2e-3)
+    assert figures["inject_na"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["pg_settle_us"] == pytest.approx(2 * math.log(0.2 / 0.5e-3), abs=0.05)

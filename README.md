@@ -1,0 +1,83 @@
+# thorncal
+
+thorncal is a combined current and voltage reference for the sleep-timer
+domain of a wearable chip on SKY130. It supplies about 2 uA and about 0.78 V
+from a 1.62 to 1.98 V supply over -20 to 85 C. At power-up an 8 MHz crystal
+clock drives an 8-bit successive-approximation search that trims the current
+until a copy of it charges a 5 pF MIM capacitor to Vref in exactly 16 clock
+periods. RC oscillators that copy the current, a matching capacitor and Vref
+then keep time after the crystal stops. The calibrated error is
+I·16T/(C·Vref) − 1.
+
+The current is the difference of two beta-multiplier loops in weak inversion.
+Loop A is a plain nfet_01v8 pair at 1:8. Loop B pairs an nfet_01v8_lvt diode
+with an nfet_01v8 K side at 1:64, so its loop voltage carries the threshold
+difference of the two flavours and rises faster with temperature. Subtracting
+1.5 times loop B's current from loop A's cancels the slope, and both scale as
+1/R, so a res_high_po corner moves them together.
+
+```
+            vdd
+             |
+   +---------+------------------- core ---------------------+
+   | startup --> loop A (1:8, 54k) ---+                     |
+   |   senses    loop B (1:64, 228k) -+-> subtractor -> pg, pc
+   +----------------------------------------|--------|-----+
+                                            | iu     | pg, pc
+                                            v        v
+   vref <------------------------------- vgen     trim_dac --> iout (to the oscillators)
+     |                                              |
+     |                                              +--> iramp --> ramp (5 pF MIM) --> vramp
+     +--> comp (preamp, StrongARM, SR latch) <------------------------------------------+
+              | comp_out                     ^ rst, run          ^ d[7:0], cal_en
+              v                              |                   |
+          thorncal_cal (SystemVerilog, d_cosim) ----------------+  <-- clk (8 MHz), rst_n
+```
+
+## Blocks
+
+| block | file | ports |
+|---|---|---|
+| startup | spice/startup.spice | vdd vsu vss sense_a sense_b inj_a inj_b inj_out inj_bias |
+| currgen | spice/currgen.spice | vdd vss pg pc iu na nbd out vcn pa pb |
+| core | spice/core.spice | vdd vsu vss pg pc iu |
+| trim_dac | spice/trim_dac.spice | vdd vss pg pc d0..d7 cal_en iout iramp |
+| vgen | spice/vgen.spice | vdd vss iin vref |
+| ramp | spice/ramp.spice | vdd vss iin rst run vramp |
+| comp | spice/comp.spice | vdd vss pg pc inp inn clk en out |
+| thorncal | spice/thorncal.spice | vdd vss clk rst_n iout vref done |
+| calibration logic | rtl/thorncal_cal.sv | clk rst_n comp_out, d[7:0] rst run comp_clk cal_en done |
+
+The trim DAC gives (115 + code)/200 of the reference at each of its two
+outputs. After reset the logic holds code 0x55 for 256 cycles, then tests the
+bits from 7 down to 0 (reset 2 cycles, ramp 16, hold 1, compare 1). Each
+trial is the bits already decided with the bit under test set and all lower
+bits clear. When the search ends cal_en falls, which powers down the
+comparator and the ramp half of the DAC, and done rises 128 cycles later once
+pg has settled again.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs ngspice 45, Verilator, Icarus Verilog, the sky130A PDK under
+`$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command installed
+on the design machines. `signoff run` prints its verdict on the last line, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make calibrate` | builds the logic for d_cosim and runs one calibration of the whole circuit at the typical corner, printing its figures |
+| `make test` | makes the Python environment, builds the logic, runs pytest and then `signoff run` on every configuration in signoff/ |
+| `make gmid` | regenerates the gm/ID tables in sizing/ |
+| `make loops` | regenerates the loop table in sizing/ and ranks the loop pairs |
+
+`.ci/run` calls `make test`. The limits come from `signoff/thorncal.limits.toml`,
+a locked copy that the project never edits. Rows that are not met yet, and
+parts that are not built yet, are listed in `signoff/pending`.
+
+More detail is in doc/design_notes.rst (loop choice and design failures) and
+doc/design_review.rst (the review findings and the tests that cover them).
