@@ -41,6 +41,10 @@ xramp vdd 0 iin rst run vramp ramp
 vinn inn 0 0.78
 xcomp vdd 0 pg pc vramp inn 0 cal_en compout comp
 
+* bench copy of the ramp capacitor, charged at 1 V/us
+vcap cap 0 pwl(0 0 100n 0 1100n 1)
+xcap cap 0 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4 mult=4
+
 * trapezoidal integration rings on i(viin); gear keeps its samples clean
 .options method=gear
 
@@ -74,6 +78,9 @@ let q_ramp = mean(i(viin)[k_low,k_top])*(k_top - k_low)*dt
 let cap = q_ramp/(v(vramp)[k_top] - v(vramp)[k_low])
 let cap_ff = cap*1e15
 echo "cap_per_volt_ff = $&cap_ff"
+let mim_ff = -mean(i(vcap)[300,900])*1e-6*1e15
+let parasitic_ff = cap_ff - mim_ff
+echo "parasitic_ff = $&parasitic_ff"
 
 let v_before = v(vramp)[k_start-20]
 let v_a = v(vramp)[k_start+50]

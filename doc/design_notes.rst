@@ -52,8 +52,8 @@ the schematic, loop B's resistor was then tuned on the core_temp bench
 (700 um of res_high_po, 228 kohm) because the mirrors and cascodes move the
 optimum slightly from the table's alpha.
 
-Failures met on the way
------------------------
+Current generator
+-----------------
 
 Supply sensitivity of the bare loops
    The first core, without cascodes, moved 14 %/V between 1.62 and 1.98 V,
@@ -77,3 +77,123 @@ Start-up that never fired
    an inverter driven by a sense node that rises only when PMOS copies of
    both loops conduct into a stack of three NMOS diodes. It draws about
    0.01 nA from vsu once the loops run.
+
+Trim DAC, ramp and voltage generator
+------------------------------------
+
+These were met while the blocks were sized on a bias fixture (an ideal 2 uA
+into the 200-unit pg diode), before the benches moved onto the real core.
+
+Steering switches out of headroom
+  The first switches were pfet_01v8. The table gives that flavour a Vth near
+  0.95 V, so at ss, -20 C and 1.62 V a switch with its gate at 0 V needs its
+  source at about 1.2 V. That is the drain limit of the unit cascode. Every
+  steering and run switch is now a pfet_01v8_lvt. At ss, -20 C the ramp half
+  stays within 0.03 % of its 0.5 V current from 0 to 1.3 V at code 255.
+
+Ramp half leaking after calibration
+  With cal_en low, both LVT switches of each ramp-half bit were open at
+  Vgs = 0, and together they leaked 2.5 nA at tt. The ramp half's cascodes now
+  take their gate from ramp_pc. During calibration ramp_pc is pc, passed
+  through an nfet. With cal_en low it is pulled to vdd. The leak is now
+  0.04 nA at tt and 0.15 nA at the fast corner.
+
+DAC charge lost as vramp rises
+  With a w=1 l=0.5 run switch, iin rested at 0.58 V at the fast corner. The
+  switch went into triode early in the ramp, and iin followed vramp. The
+  ramp-half cascode drains (about 80 fF at code 0x55) followed too, and took
+  0.25 % (tt) to 0.6 % (fast) of the ramp charge. A w=0.42 l=1 run switch
+  holds iin near 1 V. The loss is now 0.13 % at tt, 0.05 % at slow and 0.39 %
+  at fast (iramp_ratio). The price is a cascode drain of 1.24 V at ss,
+  -20 C, code 255, which is still inside the 1.3 V limit above.
+
+Ringing in the ramp current
+  Under trapezoidal integration i(viin) alternated by about 8 % between
+  steps, so single samples of it could not be trusted. The ramp bench uses
+  gear integration.
+
+Helper subcircuit defined twice
+  A per-bit subcircuit in spice/trim_dac.spice was copied both into the
+  cells and into the deck, and ngspice warned of a redefinition. trim_dac is
+  now flat.
+
+Slow ramp short of vref
+  With the capacitor high (5.6 pF) and code 0x55, vramp ends at 0.71 V. A
+  measure at 0.78 V would fail and void the run. cap_per_volt_ff is taken
+  from 0.05 V up to 0.78 V, or up to 30 mV below the end of the ramp,
+  whichever is lower.
+
+Reference diode too high
+  The zero-tc point of nfet_01v8 is near 0.9 V. vgen uses one nfet_01v8_lvt,
+  w=0.7 l=4, which holds 0.77 V at its zero-tc point with 2 uA.
+
+Half-to-half mismatch (open)
+  Mismatch between the two halves is 0.48 % sigma in iramp_over_iout over
+  30 samples at tt. This is what the w=0.5 l=8 unit gives, gm/ID 16 times
+  0.21 mV for 200 units, times the square root of 2. It goes straight into
+  the calibrated error.
+
+Comparator
+----------
+
+The comparator is a resistor-loaded NMOS preamp (gain near 8, 2 uA tail)
+followed by a StrongARM latch, two buffer inverters, a NOR latch and an
+output inverter. The preamp's input drains sit under NMOS cascodes whose
+gates are tied to vdd. The failures below came up during sizing, each with
+its cause and the fix that was kept.
+
+Bleed loads held the preamp in saturation
+   The first preamp used PMOS diode loads with unit-copy bleeds carrying 75 %
+   of each branch current. During the 2 us ramp the off side rose almost to
+   vdd, and the bleed units dropped into triode with their large channel
+   charge. Near balance the only current left to discharge the node was the
+   diode's 150 nA. That moved the threshold at the strobe by 8 to 16 mV.
+   Low-Vt PMOS clamps between the outputs helped, but the same clamp cost
+   25 % of the gain at ff 85 C and still left the node slewing at ss -20 C.
+   res_high_po loads (4 x 110 kohm a side) fixed it. They recover in a few
+   RC (about 15 ns), and on a realistic ramp the threshold stays within
+   0.4 mV of the static one at every corner for vref 0.70, 0.78 and 0.86 V.
+
+Minimum-length PMOS leakage
+   A 0.15 um pfet_01v8 leaks 57 nA/um at ff 85 C, so the disabled block drew
+   157 nA. Every logic pfet now has l=0.25, which leaks about 2 pA/um. The
+   DC leakage while disabled is 0.04 to 0.2 nA over the corners.
+
+State-dependent load on the latch outputs
+   A NAND latch with cal_en as a third input on one side gave the StrongARM
+   outputs unequal loads that also changed with the stored bit. That
+   produced a systematic offset of +2 mV and a threshold that depended on
+   the previous decision. Two identical inverters now buffer set_b and
+   reset_b, and the NOR latch after them can be as lopsided as it needs to be.
+
+Input capacitance
+   With a 10 um2 input pair, inp saw 39 to 43 fF near the trip point. The
+   vdd-gated cascodes removed the Miller part (about 4 fF), and the pair
+   went down to 8 um2. inp now sees 28 to 29 fF at the trip point, a 33 fF
+   peak 150 mV below it, and about 24 fF averaged over a ramp from 0 to
+   0.78 V. The offset sigma is 1.8 to 1.9 mV.
+
+Integration error near the threshold
+   With reltol=1e-4 and a 5 ns step, decisions within 0.1 to 0.25 mV of the
+   threshold depended on the time step, and a long step once put the SR
+   latch into the wrong state. The bench now sets reltol=1e-5 and a 2 ns
+   maximum step.
+
+Off current window
+   Measured soon after en fell, the off current included the strobe input
+   inverter switching (about 75 nA at 4 MHz) and the nodes that were still
+   charging. The bench stops the strobe before en falls, as the logic does
+   outside COMPARE, and reads the current 1.7 us later.
+
+Operating point of the latch
+   With en high, an operating point can leave the NOR latch at its
+   metastable point. out then sits mid-rail and the output stage draws 24 to
+   94 uA. This affects only the operating point: the first strobe resolves
+   it. Top-level figures taken from an op or before the first strobe would
+   include that current.
+
+Control vectors in the bench
+   After a transient, a control-block vector that shares its name with a
+   node (the bench once had both a vector and a node called step) reads as
+   that node's waveform. The bench's vectors and nodes now have distinct
+   names.
