@@ -58,11 +58,6 @@ let dt = 1n
 let k_start = 251
 let k_stop = 2251
 
-let i_out = mean(i(viout)[1000,2000])
-let i_ramp = mean(i(viin)[k_start+20,k_stop-20])
-let ratio = i_ramp/i_out
-echo "iramp_ratio = $&ratio"
-
 let v_end = v(vramp)[k_stop+150]
 echo "vramp_end_v = $&v_end"
 
@@ -75,6 +70,13 @@ let span = k_stop - k_start + 1
 let k_low = k_start + mean(v(vramp)[k_start,k_stop] lt 0.05)*span
 let k_top = k_start + mean(v(vramp)[k_start,k_stop] lt v_top)*span
 let q_ramp = mean(i(viin)[k_low,k_top])*(k_top - k_low)*dt
+
+* only the ramp below vref sets the decisions, so the current ratio is taken there
+let i_out = mean(i(viout)[1000,2000])
+let i_ramp = mean(i(viin)[k_start+20,k_top])
+let ratio = i_ramp/i_out
+echo "iramp_ratio = $&ratio"
+
 let cap = q_ramp/(v(vramp)[k_top] - v(vramp)[k_low])
 let cap_ff = cap*1e15
 echo "cap_per_volt_ff = $&cap_ff"

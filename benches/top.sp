@@ -24,7 +24,7 @@ xdut vdd 0 clk rst_n iout vref done thorncal
 * oscillator mirror input on iout, second comparator input on vref
 viout iout iload 0
 xload iload iload 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xvrefload 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvrefload 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bench copy of the ramp capacitor, charged by a 1 V/us ramp
 vcap cap 0 pwl(0 0 1u 0 2u 1)

@@ -197,3 +197,21 @@ Control vectors in the bench
    node (the bench once had both a vector and a node called step) reads as
    that node's waveform. The bench's vectors and nodes now have distinct
    names.
+
+Integration
+-----------
+
+Cascode gate line slewing too slowly
+   With a single pc diode and a 95 nA copy pulling it, pc had to slew the
+   cascode gates of about 1,100 units. At the slow corner the current missed
+   its final value by 179 % 20 us after the supply ramp, because the pg diode's
+   cascode stayed off while pc was still high. Four diodes and four copies in
+   parallel (0.38 uA, the same pc) bring the error to 0.24 %.
+
+iramp against iout at the fast corner (open)
+   The ramp half's current, averaged over the ramp below vref, is 0.27 % under
+   iout at the fast corner, against the budget of 0.2 %. At fast the run
+   switch enters triode early, the DAC's cascode drains follow vramp and take
+   part of the charge. Attempt 1, a longer dump switch (l = 4) to cut its
+   leakage, moved the ratio only from 0.9973 to 0.9976 and put 36 fC on the
+   ramp start, so it was reverted.

@@ -38,8 +38,8 @@ xmo2c pg vcn pgk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=4 mult=4 ad=0.58 as=0
 xpgu pgn pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 m=200 mult=200 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ unit device, 10 nA, gm/ID 16
 xpgc pg pc pgn vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=200 mult=200 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ cascode, 0.25 V across the unit
 cwpg pg vss 300f $ wire estimate, pg runs along the dac
-xpcd pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ eight times the unit density sets pc
-xmo3 pc out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ about 90 nA
+xpcd pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 m=4 mult=4 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ eight times the unit density sets pc; four in parallel slew the cascode gates in time
+xmo3 pc out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=4 mult=4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ about 0.38 uA
 
 * untrimmed copy for vgen
 xiuu iun pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 m=200 mult=200 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ same 200 units as the diode

@@ -35,4 +35,7 @@ xdone2p done doneb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 * wire estimates
 cwvramp vramp vss 10f $ vramp runs from the ramp to the comparator
 cwvref vref vss 20f $ vref runs to both comparator inputs
+cwpc pc vss 150f $ pc runs along the dac beside pg
+cwiramp iramp vss 15f $ iramp runs from the dac to the ramp
+cwiu iu vss 10f
 .ends thorncal
