@@ -51,6 +51,7 @@ let levels = 11
 let pitch = 8m
 let start = 0.744
 let pass = 0
+let found = 1
 
 * three staircases of 11 strobes, each an eighth as steep and starting just below the last
 while pass < 3
@@ -66,6 +67,12 @@ while pass < 3
     end
     let level = level - 1
   end
+  if first = 0
+    let found = 0
+  end
+  if first = levels
+    let found = 0
+  end
   let flip_inp = start + first*pitch
   let flip_inn = v(inn)[24 + 50*first]
   if first < levels
@@ -75,8 +82,13 @@ while pass < 3
   let pitch = pitch/8
   let pass = pass + 1
 end
+* a staircase that flips on its first strobe or never has not bracketed the offset
 let offset = floor((flip_inp - flip_inn)*1e6 + 0.5)/1000
-echo offset_mv = $&offset
+if found = 1
+  echo offset_mv = $&offset
+else
+  echo Error: offset outside the staircase, last flip_inp $&flip_inp
+end
 
 * a low decision, then 1 mV of overdrive, then disabled with the strobe stopped
 let below = flip_inp - 4*pitch - 10m

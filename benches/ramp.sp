@@ -42,8 +42,8 @@ vinn inn 0 0.78
 xcomp vdd 0 pg pc vramp inn 0 cal_en compout comp
 
 * bench copy of the ramp capacitor, charged at 1 V/us
-vcap cap 0 pwl(0 0 100n 0 1100n 1)
-xcap cap 0 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4 mult=4
+vcap capcopy 0 pwl(0 0 100n 0 1100n 1)
+xcap capcopy 0 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4 mult=4
 
 * trapezoidal integration rings on i(viin); gear keeps its samples clean
 .options method=gear

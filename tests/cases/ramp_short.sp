@@ -1,0 +1,55 @@
+* ramp measurement, a stand-in ramp of 5.664 pF that ends below 0.81 V, with 6 fC kicked in at the start, 10 fC out at the stop and 50 fC more taken from 0.55 to 0.56 V
+.param vdd=1.8
+
+.subckt trim_dac vdd vss pg pc d0 d1 d2 d3 d4 d5 d6 d7 cal_en iout iramp
+bcode code vss v = (v(d0,vss) > 0.9) + 2*(v(d1,vss) > 0.9) + 4*(v(d2,vss) > 0.9) + 8*(v(d3,vss) > 0.9)
++ + 16*(v(d4,vss) > 0.9) + 32*(v(d5,vss) > 0.9) + 64*(v(d6,vss) > 0.9) + 128*(v(d7,vss) > 0.9)
+bout vdd iout i = 10n*(115 + v(code,vss))
+bramp vdd iramp i = (v(cal_en,vss) > 0.9)*10n*(120 + v(code,vss))
+.ends trim_dac
+
+.subckt ramp vdd vss iin rst run vramp
+* steering and reset switch across the middle of their edges, so the run starts and stops at the edges' midpoints
+vsense iin split 0
+bcharge split vramp i = i(vsense)*min(max((v(run,vss) - 0.45)/0.9, 0), 1)
+bdump split vss i = i(vsense)*(1 - min(max((v(run,vss) - 0.45)/0.9, 0), 1)) + 1m*(v(split,vss) - 1)
+breset vramp vss i = 1m*v(vramp,vss)*min(max((v(rst,vss) - 1.35)/0.45, 0), 1)
+
+* capacitors
+cramp vramp vss 5.6p
+cparasitic vramp vss 50f
+bwindow vramp vss i = ddt(5p*min(max(v(vramp,vss) - 0.55, 0), 10m))
+rkeep vramp vss 1e15
+
+* kicks, 10 fC with run and 4 fC with rst
+bkick_run kick_run vss v = min(max((v(run,vss) - 0.45)/0.9, 0), 1)
+ckick_run kick_run vramp 10f
+bkick_rst kick_rst vss v = min(max((v(rst,vss) - 0.45)/0.9, 0), 1)
+ckick_rst kick_rst vramp 4f
+.ends ramp
+
+vdd vdd 0 {vdd}
+
+vd0 d0 0 {vdd}
+vd1 d1 0 0
+vd2 d2 0 {vdd}
+vd3 d3 0 0
+vd4 d4 0 {vdd}
+vd5 d5 0 0
+vd6 d6 0 {vdd}
+vd7 d7 0 0
+ven cal_en 0 {vdd}
+
+xdac vdd 0 pg pc d0 d1 d2 d3 d4 d5 d6 d7 cal_en iout iramp trim_dac
+viout iout load 0
+rload load 0 100k
+
+vrst rst 0 pwl(0 {vdd} 250n {vdd} 252n 0 2500n 0 2502n {vdd})
+vrun run 0 pwl(0 0 250n 0 252n {vdd} 2250n {vdd} 2252n 0)
+viin iramp iin 0
+xramp vdd 0 iin rst run vramp ramp
+
+vcap cap 0 pwl(0 0 100n 0 1100n 1)
+ccap cap 0 5.6p
+
+.options method=gear

@@ -1,0 +1,43 @@
+* trim measurement, a stand-in dac giving (110 + code)/200 of a 2 uA core current at iout and (118 + code)/200 at iramp, rising 0.2 %/V with the iramp voltage and falling 2 %/V more below 0.3 V, 0.04 nA disabled
+.param vdd=1.8
+.param code=0
+.param enable=1
+.param b0={code-2*floor(code/2)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)}
+.param b4={floor(code/16)-2*floor(code/32)}
+.param b5={floor(code/32)-2*floor(code/64)}
+.param b6={floor(code/64)-2*floor(code/128)}
+.param b7={floor(code/128)-2*floor(code/256)}
+
+.subckt core vdd vsu vss pg pc iu
+iiu vdd iu 2u
+.ends core
+
+.subckt trim_dac vdd vss pg pc d0 d1 d2 d3 d4 d5 d6 d7 cal_en iout iramp
+bcode code vss v = (v(d0,vss) > 0.9) + 2*(v(d1,vss) > 0.9) + 4*(v(d2,vss) > 0.9) + 8*(v(d3,vss) > 0.9)
++ + 16*(v(d4,vss) > 0.9) + 32*(v(d5,vss) > 0.9) + 64*(v(d6,vss) > 0.9) + 128*(v(d7,vss) > 0.9)
+bout vdd iout i = 10n*(110 + v(code,vss))
+bramp vdd iramp i = (v(cal_en,vss) > 0.9)*10n*(118 + v(code,vss))*(1 + 2m*(v(iramp,vss) - 0.5) - 20m*max(0.3 - v(iramp,vss), 0))
++ + (v(cal_en,vss) < 0.9)*0.04n
+.ends trim_dac
+
+vdd vdd 0 {vdd}
+xcore vdd vdd 0 pg pc iu core
+vcopy iu 0 0.77
+
+vd0 d0 0 {vdd*b0}
+vd1 d1 0 {vdd*b1}
+vd2 d2 0 {vdd*b2}
+vd3 d3 0 {vdd*b3}
+vd4 d4 0 {vdd*b4}
+vd5 d5 0 {vdd*b5}
+vd6 d6 0 {vdd*b6}
+vd7 d7 0 {vdd*b7}
+ven cal_en 0 {vdd*enable}
+
+xdac vdd 0 pg pc d0 d1 d2 d3 d4 d5 d6 d7 cal_en iout iramp trim_dac
+viout iout load 0
+rload load 0 100k
+viramp iramp 0 0.5
