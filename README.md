@@ -58,7 +58,35 @@ pg has settled again.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from
+one run of `signoff run signoff/thorncal.toml` on the current tree. The
+corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high)
+and fast (ff, 1.98 V, 85 C, res and cap low).
+
+| figure | limit | tt | slow | fast |
+|---|---|---|---|---|
+| calibrated error, whole circuit (%) | within ±3 | 0.60 | 0.28 | 0.93 |
+| final trim code | | 86 | 150 | 33 |
+| supply current after calibration (uA) | at most 25 at tt | 12.9 | | |
+| untrimmed current, 20 samples at -20 and 85 C (uA) | 1.4 to 2.6 | 1.80 to 2.03 | 1.54 to 1.76 | 2.17 to 2.42 |
+| box drift of the core current, -20 to 85 C (ppm/C) | at most 250 | 48 | 64 | 44 |
+| box drift of I/Vref (ppm/C) | stretch, at most 500 | 38 | 74 | 66 |
+| line sensitivity, 1.62 to 1.98 V (%/V) | at most 2 | 0.31 | 0.36 | 0.28 |
+| current error 20 us after a 10 us supply ramp (%) | at most 1 | 0.002 | 0.24 | 0.00 |
+| start-up current once both loops run (nA) | at most 20 | 0.010 | 0.009 | 0.013 |
+| Vref (V) | 0.70 to 0.86 | 0.765 | 0.778 | 0.763 |
+| trim ratio at code 0 | at most 0.6 | 0.575 | 0.575 | 0.575 |
+| trim ratio at code 255 | at least 1.8 | 1.850 | 1.850 | 1.850 |
+| comparator offset, sigma of 30 samples (mV) | at most 3 | 1.93 | 1.73 | 2.08 |
+| capacitance on vramp beyond the MIM (fF) | at most 40 | 24.9 | 19.6 | 26.6 |
+| charge at ramp start and stop (fC) | within ±5.85 | -1.61, 0.08 | -1.70, -0.05 | -1.70, 0.61 |
+| iramp over iout below vref | 0.998 to 1.002 | 0.9990 | 0.9996 | 0.9973 (open) |
+| iramp half with cal_en low (nA) | at most 20 | 0.04 | 0.01 | 0.15 |
+
+The last five rows are the project's own, from the calibrated-error budget.
+The final codes come from the top bench's own `code` figure in the same run.
+The model, the logic's sign-off benches, the flow and the drawn core are not
+built yet, and stand in `signoff/pending` with the one own row that is not met.
 
 ## Use
 
