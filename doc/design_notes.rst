@@ -215,3 +215,39 @@ iramp against iout at the fast corner (open)
    part of the charge. Attempt 1, a longer dump switch (l = 4) to cut its
    leakage, moved the ratio only from 0.9973 to 0.9976 and put 36 fC on the
    ramp start, so it was reverted.
+
+Supply current
+--------------
+
+The top bench reads 12.9 uA at tt after calibration, averaged over 5 us after
+done. The iout half of the DAC conducts all of its 370 units at every code,
+because its unselected bits dump their current, so it draws 3.5 uA at the
+untrimmed 1.9 uA whatever the code. The iramp half and the comparator are off
+after the search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - tt, from the schematic
+   * - loops A and B, subtractor, cascode and pc biases, start-up off
+     - about 5.5 uA
+   * - pg diode
+     - 1.9 uA
+   * - iu into vgen
+     - 1.9 uA
+   * - iout half of the DAC, output and dump
+     - 3.5 uA
+   * - comparator and iramp half, off
+     - under 0.01 uA
+   * - total, top bench
+     - 12.9 uA
+
+Run time
+--------
+
+``.ci/run`` on a clean clone with an empty HOME took 3 min 28 s of wall time
+on 8 cores, including the Python environment, the Verilator builds, pytest
+(3 s) and ``signoff run`` (170 s for the spec check). The longest bench is
+top, about 160 s of CPU for each corner's calibration. The comp bench is the
+largest in total, 90 runs of about 7 s each.
