@@ -208,13 +208,17 @@ Cascode gate line slewing too slowly
    cascode stayed off while pc was still high. Four diodes and four copies in
    parallel (0.38 uA, the same pc) bring the error to 0.24 %.
 
-iramp against iout at the fast corner (open)
-   The ramp half's current, averaged over the ramp below vref, is 0.27 % under
+iramp against iout at the fast corner
+   The ramp half's current, averaged over the ramp below vref, was 0.27 % under
    iout at the fast corner, against the budget of 0.2 %. At fast the run
-   switch enters triode early, the DAC's cascode drains follow vramp and take
-   part of the charge. Attempt 1, a longer dump switch (l = 4) to cut its
-   leakage, moved the ratio only from 0.9973 to 0.9976 and put 36 fC on the
-   ramp start, so it was reverted.
+   switch left saturation early, so iin and the DAC's cascode drains followed
+   vramp and took part of the charge. Attempt 1, a longer dump switch (l = 4)
+   to cut its leakage, moved the ratio only from 0.9973 to 0.9976 and put
+   36 fC on the ramp start, so it was reverted. Attempt 2 made both steering
+   switches l = 2. The ratio is now 0.9993, 0.9997 and 0.9981 at tt, slow and
+   fast, with 2.1 to 2.4 fC at the ramp start. At ss, -20 C and code 255, iin
+   then sits at 1.32 to 1.39 V and the ratio is still 0.9991 (one plain
+   ngspice run of the ramp bench with all bits set).
 
 Supply current
 --------------

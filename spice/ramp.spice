@@ -13,8 +13,8 @@ xutp runp runb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * run steering
 * both switches are the same lvt pfet, so iin sits one gate drive above vss on either side and does not jump at the run edges
 * the narrow long switch holds iin near 1 V, which keeps the dac's cascode drains from following vramp and taking its charge
-xsr vramp runb iin vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/ID 4.5 at 4.8 uA/um from the pfet_01v8_lvt table, 1.8 fC of channel
-xsd vss runp iin vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the run switch
+xsr vramp runb iin vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=2 holds iin above vramp up to vref at ff 85 C, and under 1.4 V at ss -20 C
+xsd vss runp iin vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the run switch
 
 * reset
 xrs vramp rstp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 kohm, 20 ns on 5 pF; l=0.5 keeps leakage near 1e-13 A/um

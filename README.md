@@ -78,15 +78,15 @@ and fast (ff, 1.98 V, 85 C, res and cap low).
 | trim ratio at code 0 | at most 0.6 | 0.575 | 0.575 | 0.575 |
 | trim ratio at code 255 | at least 1.8 | 1.850 | 1.850 | 1.850 |
 | comparator offset, sigma of 30 samples (mV) | at most 3 | 1.93 | 1.73 | 2.08 |
-| capacitance on vramp beyond the MIM (fF) | at most 40 | 24.9 | 19.6 | 26.6 |
-| charge at ramp start and stop (fC) | within ±5.85 | -1.61, 0.08 | -1.70, -0.05 | -1.70, 0.61 |
-| iramp over iout below vref | 0.998 to 1.002 | 0.9990 | 0.9996 | 0.9973 (open) |
+| capacitance on vramp beyond the MIM (fF) | at most 40 | 24.9 | 19.6 | 26.8 |
+| charge at ramp start and stop (fC) | within ±5.85 | -2.15, 0.68 | -2.15, 0.44 | -2.38, 1.55 |
+| iramp over iout below vref | 0.998 to 1.002 | 0.9993 | 0.9997 | 0.9981 |
 | iramp half with cal_en low (nA) | at most 20 | 0.04 | 0.01 | 0.15 |
 
 The last five rows are the project's own, from the calibrated-error budget.
 The final codes come from the top bench's own `code` figure in the same run.
 The model, the logic's sign-off benches, the flow and the drawn core are not
-built yet, and stand in `signoff/pending` with the one own row that is not met.
+built yet, and stand in `signoff/pending`.
 
 ## Use
 
