@@ -32,16 +32,16 @@ xpa5c out vcp pon vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.
 xmb5 out nbd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 m=3 mult=3 ad=0.73 as=0.73 pd=5.6 ps=5.6 $ 1.5 x loop b, alpha = 0.36 with the resistor ratio
 xmo1 out out vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 10 at l=16 keeps the copy sigma near 1 %
 
-* pg line, 2 x out into a 200-unit cascoded diode
-xmo2 pgk out vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 x xmo1, 1.9 uA
-xmo2c pg vcn pgk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, keeps pg's swing off xmo2
-xpgu pgn pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 m=200 mult=200 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ unit device, 10 nA, gm/ID 16 (pfet_01v8 table, l=8)
-xpgc pg pc pgn vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=200 mult=200 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ unit cascode, gm/ID 17, leaves 0.25 V across the unit
+* pg line, 2.5 x out into a 250-unit cascoded diode
+xmo2 pgk out vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 x xmo1, 2.4 uA, so pg carries at least 2 uA at every corner
+xmo2c pg vcn pgk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, keeps pg's swing off xmo2
+xpgu pgn pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 m=250 mult=250 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ unit device, 9.5 nA, gm/ID 16 (pfet_01v8 table, l=8)
+xpgc pg pc pgn vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=250 mult=250 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ unit cascode, gm/ID 17, leaves 0.25 V across the unit
 cwpg pg vss 300f $ wire estimate, pg runs along the dac
 xpcd pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 m=4 mult=4 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ gm/ID 8.5 at 95 nA each sets pc; four in parallel slew the cascode gates in time
 xmo3 pc out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=4 mult=4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ 95 nA each, 0.38 uA
 
 * untrimmed copy for vgen
-xiuu iun pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 m=200 mult=200 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ same 200 units as the diode
+xiuu iun pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 m=200 mult=200 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ 200 units, the untrimmed 1.9 uA
 xiuc iu pc iun vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=200 mult=200 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ cascode
 .ends currgen
