@@ -223,11 +223,12 @@ iramp against iout at the fast corner
 Supply current
 --------------
 
-The top bench reads 12.9 uA at tt after calibration, averaged over 5 us after
+The top bench reads 13.3 uA at tt after calibration, averaged over 5 us after
 done. The iout half of the DAC conducts all of its 370 units at every code,
 because its unselected bits dump their current, so it draws 3.5 uA at the
 untrimmed 1.9 uA whatever the code. The iramp half and the comparator are off
-after the search.
+after the search. The core's share comes from the operating point of the core
+alone (9.7 uA with iu into 0.77 V).
 
 .. list-table::
    :header-rows: 1
@@ -235,17 +236,17 @@ after the search.
    * - part
      - tt, from the schematic
    * - loops A and B, subtractor, cascode and pc biases, start-up off
-     - about 5.5 uA
-   * - pg diode
-     - 1.9 uA
-   * - iu into vgen
+     - 5.4 uA
+   * - pg diode, 250 units
+     - 2.4 uA
+   * - iu into vgen, 200 units
      - 1.9 uA
    * - iout half of the DAC, output and dump
      - 3.5 uA
-   * - comparator and iramp half, off
-     - under 0.01 uA
+   * - comparator, iramp half, logic inputs and pin buffers
+     - about 0.1 uA
    * - total, top bench
-     - 12.9 uA
+     - 13.3 uA
 
 Run time
 --------

@@ -67,12 +67,12 @@ and fast (ff, 1.98 V, 85 C, res and cap low).
 |---|---|---|---|---|
 | calibrated error, whole circuit (%) | within ±3 | 0.60 | 0.28 | 0.93 |
 | final trim code | | 86 | 150 | 33 |
-| supply current after calibration (uA) | at most 25 at tt | 12.9 | | |
+| supply current after calibration (uA) | at most 25 at tt | 13.3 | | |
 | untrimmed current, 20 samples at -20 and 85 C (uA) | 1.4 to 2.6 | 1.80 to 2.03 | 1.54 to 1.76 | 2.17 to 2.42 |
 | box drift of the core current, -20 to 85 C (ppm/C) | at most 250 | 48 | 64 | 44 |
 | box drift of I/Vref (ppm/C) | stretch, at most 500 | 38 | 74 | 66 |
 | line sensitivity, 1.62 to 1.98 V (%/V) | at most 2 | 0.31 | 0.36 | 0.28 |
-| current error 20 us after a 10 us supply ramp (%) | at most 1 | 0.002 | 0.24 | 0.00 |
+| current error 20 us after a 10 us supply ramp (%) | at most 1 | 0.001 | 0.23 | 0.0001 |
 | start-up current once both loops run (nA) | at most 20 | 0.010 | 0.009 | 0.013 |
 | Vref (V) | 0.70 to 0.86 | 0.765 | 0.778 | 0.763 |
 | trim ratio at code 0 | at most 0.6 | 0.575 | 0.575 | 0.575 |
