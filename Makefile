@@ -26,7 +26,7 @@ calibrate: cosim
 
 test: venv all
 	$(PYTHON) -m pytest -q tests
-	@cat signoff/pending
+	@echo "signoff/pending:"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:

@@ -1,4 +1,3 @@
-* current generator: loops a and b, subtractor, pg line
 .subckt currgen vdd vss pg pc iu na nbd out vcn pa pb
 * loop a, nfet_01v8 pair 1:8, loops.csv row a_reg_k8
 xma1 na na vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=4 mult=4 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 21 at 0.33 uA a finger (nfet_01v8 table, l=4), weak inversion

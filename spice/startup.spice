@@ -1,4 +1,3 @@
-* start-up: injects into both loops, the cascode bias and the output node until both loops conduct
 .subckt startup vdd vsu vss sense_a sense_b inj_a inj_b inj_out inj_bias
 * loop sense, conducts only when both loops do
 xsa sa_mid sense_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/16 copy of loop a, about 80 nA

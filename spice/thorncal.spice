@@ -1,4 +1,3 @@
-* thorncal top level: core, trim dac, vgen, ramp, comparator and the calibration logic
 .subckt thorncal vdd vss clk rst_n iout vref done
 xcore vdd vdd vss pg pc iu core $ vsu tied to vdd
 xdac vdd vss pg pc d0 d1 d2 d3 d4 d5 d6 d7 cal_en iout iramp trim_dac
@@ -37,5 +36,5 @@ cwvramp vramp vss 10f $ vramp runs from the ramp to the comparator
 cwvref vref vss 20f $ vref runs to both comparator inputs
 cwpc pc vss 150f $ pc runs along the dac beside pg
 cwiramp iramp vss 15f $ iramp runs from the dac to the ramp
-cwiu iu vss 10f
+cwiu iu vss 10f $ iu runs from the core to vgen
 .ends thorncal
