@@ -220,6 +220,12 @@ iramp against iout at the fast corner
    then sits at 1.32 to 1.39 V and the ratio is still 0.9991 (one plain
    ngspice run of the ramp bench with all bits set).
 
+Minimum-length PMOS leakage outside the comparator
+   The DAC's steering logic, the ramp's inverters and the pin buffers still
+   had 0.15 um pfets after the comparator had moved to 0.25 um. At ff 85 C
+   each off pfet leaks about 50 nA, about 2 uA over the DAC. Every logic pfet
+   is now l = 0.25.
+
 Supply current
 --------------
 

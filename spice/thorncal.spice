@@ -7,13 +7,13 @@ xcomp vdd vss pg pc vramp vref comp_clk cal_en comp_out comp
 
 * pin buffers into the logic
 xclk1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum inverter, drives one gate
-xclk1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 $ minimum inverter, drives one gate
+xclk1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.2 ps=2.2 $ minimum inverter, drives one gate
 xclk2n clkl clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum inverter, drives one gate
-xclk2p clkl clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 $ minimum inverter, drives one gate
+xclk2p clkl clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.2 ps=2.2 $ minimum inverter, drives one gate
 xrst1n rstb rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum inverter, drives one gate
-xrst1p rstb rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 $ minimum inverter, drives one gate
+xrst1p rstb rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.2 ps=2.2 $ minimum inverter, drives one gate
 xrst2n rstl rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum inverter, drives one gate
-xrst2p rstl rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 $ minimum inverter, drives one gate
+xrst2p rstl rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.2 ps=2.2 $ minimum inverter, drives one gate
 
 * calibration logic
 abridge_in [comp_out rstl clkl] [comp_out_d rst_n_d clk_d] bridge_in
@@ -27,9 +27,9 @@ abridge_out [done_d cal_en_d comp_clk_d run_d rst_d d7_d d6_d d5_d d4_d d3_d d2_
 
 * done pin buffer
 xdone1n doneb done_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum inverter, drives one gate
-xdone1p doneb done_g vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 $ minimum inverter, drives one gate
+xdone1p doneb done_g vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.2 ps=2.2 $ minimum inverter, drives one gate
 xdone2n done doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum inverter, drives one gate
-xdone2p done doneb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 $ minimum inverter, drives one gate
+xdone2p done doneb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.2 ps=2.2 $ minimum inverter, drives one gate
 
 * wire estimates
 cwvramp vramp vss 10f $ vramp runs from the ramp to the comparator
