@@ -216,7 +216,7 @@ iramp against iout at the fast corner
    to cut its leakage, moved the ratio only from 0.9973 to 0.9976 and put
    36 fC on the ramp start, so it was reverted. Attempt 2 made both steering
    switches l = 2. The ratio is now 0.9993, 0.9997 and 0.9981 at tt, slow and
-   fast, with 2.1 to 2.4 fC at the ramp start. At ss, -20 C and code 255, iin
+   fast, with 2.2 to 2.3 fC at the ramp start. At ss, -20 C and code 255, iin
    then sits at 1.32 to 1.39 V and the ratio is still 0.9991 (one plain
    ngspice run of the ramp bench with all bits set).
 

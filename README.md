@@ -72,18 +72,18 @@ and fast (ff, 1.98 V, 85 C, res and cap low).
 | box drift of the core current, -20 to 85 C (ppm/C) | at most 250 | 48 | 64 | 44 |
 | box drift of I/Vref (ppm/C) | stretch, at most 500 | 38 | 74 | 66 |
 | line sensitivity, 1.62 to 1.98 V (%/V) | at most 2 | 0.31 | 0.36 | 0.28 |
-| current error 20 us after a 10 us supply ramp (%) | at most 1 | 0.001 | 0.23 | 0.0001 |
+| current error 20 us after a 10 us supply ramp (%) | at most 1 | 0.001 | 0.23 | 0.000 |
 | start-up current once both loops run (nA) | at most 20 | 0.010 | 0.009 | 0.013 |
 | Vref (V) | 0.70 to 0.86 | 0.765 | 0.778 | 0.763 |
 | trim ratio at code 0 | at most 0.6 | 0.575 | 0.575 | 0.575 |
 | trim ratio at code 255 | at least 1.8 | 1.850 | 1.850 | 1.850 |
 | comparator offset, sigma of 30 samples (mV) | at most 3 | 1.93 | 1.73 | 2.08 |
 | capacitance on vramp beyond the MIM (fF) | at most 40 | 24.9 | 19.6 | 26.8 |
-| charge at ramp start and stop (fC) | within ±5.85 | -2.15, 0.68 | -2.15, 0.44 | -2.38, 1.55 |
+| charge at ramp start and stop (fC) | within ±5.85 | -2.20, 1.19 | -2.28, 0.96 | -2.30, 2.13 |
 | iramp over iout below vref | 0.998 to 1.002 | 0.9993 | 0.9997 | 0.9981 |
 | iramp half with cal_en low (nA) | at most 20 | 0.04 | 0.01 | 0.15 |
 
-The last five rows are the project's own, from the calibrated-error budget.
+The last four lines are the project's own rows, from the calibrated-error budget.
 The final codes come from the top bench's own `code` figure in the same run.
 The model, the logic's sign-off benches, the flow and the drawn core are not
 built yet, and stand in `signoff/pending`.
