@@ -257,8 +257,8 @@ alone (9.7 uA with iu into 0.77 V).
 Run time
 --------
 
-``.ci/run`` on a clean clone with an empty HOME took 3 min 28 s of wall time
+``.ci/run`` on a clean clone with an empty HOME took 3 min 31 s of wall time
 on 8 cores, including the Python environment, the Verilator builds, pytest
-(3 s) and ``signoff run`` (170 s for the spec check). The longest bench is
+(3 s) and ``signoff run`` (177 s for the spec check). The longest bench is
 top, about 160 s of CPU for each corner's calibration. The comp bench is the
 largest in total, 90 runs of about 7 s each.
