@@ -8,9 +8,10 @@ all: rtl cosim
 
 include rtl/Makefile.inc
 
-venv: .venv/bin/python
+venv: .venv/installed
 
-.venv/bin/python: requirements.txt
+# a stamp, since touching .venv/bin/python would touch the interpreter it links to
+.venv/installed: requirements.txt
 	python3 -m venv .venv
 	.venv/bin/python -m pip install --no-cache-dir -q -r requirements.txt
 	touch $@

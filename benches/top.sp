@@ -27,8 +27,8 @@ xload iload iload 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=
 xvrefload 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bench copy of the ramp capacitor, charged by a 1 V/us ramp
-vcap cap 0 pwl(0 0 1u 0 2u 1)
-xcap cap 0 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4 mult=4
+vcap capcopy 0 pwl(0 0 1u 0 2u 1)
+xcap capcopy 0 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4 mult=4
 
 .control
 set num_threads=1

@@ -14,6 +14,6 @@ xstn st on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 
 * injection from vsu
 xni1 vsu st inj_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a few uA while st is high
 xni2 vsu st inj_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xni1
-xni3 vsu st inj_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ out mirror pulls pg down with twice this
+xni3 vsu st inj_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ out mirror pulls pg down with 2.5 times this
 xni4 vsu st inj_bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ opens the nmos cascodes
 .ends startup

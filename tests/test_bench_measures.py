@@ -34,6 +34,13 @@ def measure(bench, case, tmp_path):
     return figures, run.stdout + run.stderr
 
 
+def assert_refused(figures, log, *names):
+    """A run with a broken input prints none of its figures and reports an error."""
+    for name in names:
+        assert name not in figures
+    assert "Error" in log
+
+
 def test_line_rising(tmp_path):
     figures, _ = measure("core_line", "core_line_rising.sp", tmp_path)
     expected = 0.1 * 0.36 / (1 + 0.18) / 0.36 * 100
@@ -76,9 +83,7 @@ def test_calibrated_error_below(tmp_path):
 
 def test_calibration_without_done_gives_no_figure(tmp_path):
     figures, log = measure("top", "top_no_done.sp", tmp_path)
-    assert "cal_error_pct" not in figures
-    assert "idd_ua" not in figures
-    assert "rror" in log
+    assert_refused(figures, log, "cal_error_pct", "idd_ua")
 
 
 def test_startup_settling(tmp_path):

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from test_bench_measures import measure
+from test_bench_measures import assert_refused, measure
 
 TEMPS = (-20, 5, 27, 55, 85)
 
@@ -31,14 +31,12 @@ def test_offset_below(tmp_path):
 
 def test_comparator_without_decision(tmp_path):
     figures, log = measure("comp", "comp_no_decision.sp", tmp_path)
-    assert "comp_delay_ns" not in figures
-    assert "Error:" in log
+    assert_refused(figures, log, "comp_delay_ns")
 
 
 def test_offset_below_the_staircase(tmp_path):
     figures, log = measure("comp", "comp_offset_far.sp", tmp_path)
-    assert "offset_mv" not in figures
-    assert "Error:" in log
+    assert_refused(figures, log, "offset_mv")
 
 
 # trim
@@ -64,16 +62,13 @@ def test_trim_knee(tmp_path):
 
 def test_trim_without_core_current(tmp_path):
     figures, log = measure("trim", "trim_no_core.sp", tmp_path)
-    assert "ratio_code0" not in figures
-    assert "ratio_code255" not in figures
-    assert "Error:" in log
+    assert_refused(figures, log, "ratio_code0", "ratio_code255")
 
 
 def test_trim_without_ramp_current(tmp_path):
     figures, log = measure("trim", "trim_no_ramp.sp", tmp_path)
-    assert "iramp_flat_pct" not in figures
+    assert_refused(figures, log, "iramp_flat_pct")
     assert figures["iramp_over_iout"] == 0
-    assert "Error:" in log
 
 
 # ramp
@@ -104,9 +99,7 @@ def test_ramp(case, base, mim, window, bottom, tmp_path):
 
 def test_ramp_that_never_rises(tmp_path):
     figures, log = measure("ramp", "ramp_stuck.sp", tmp_path)
-    for name in ("cap_per_volt_ff", "parasitic_ff", "charge_start_fc", "charge_stop_fc"):
-        assert name not in figures
-    assert "Error:" in log
+    assert_refused(figures, log, "cap_per_volt_ff", "parasitic_ff", "charge_start_fc", "charge_stop_fc")
 
 
 # vgen
@@ -125,10 +118,9 @@ def test_vgen(case, tc1, tc2, tmp_path):
 
 def test_vgen_open_output(tmp_path):
     figures, log = measure("vgen", "vgen_open.sp", tmp_path)
-    assert "vref_drift_ppm_c" not in figures
-    assert "Error:" in log
+    assert_refused(figures, log, "vref_drift_ppm_c")
 
 
 def test_vgen_failed_operating_point(tmp_path):
-    _, log = measure("vgen", "vgen_fails_hot.sp", tmp_path)
-    assert "Error:" in log
+    figures, log = measure("vgen", "vgen_fails_hot.sp", tmp_path)
+    assert_refused(figures, log)

@@ -16,5 +16,5 @@ vdd vdd 0 1.8
 xdut vdd 0 clk rst_n iout vref done thorncal
 viout iout iload 0
 rload iload 0 100k
-vcap cap 0 pwl(0 0 1u 0 2u 1)
-ccap cap 0 5p
+vcap capcopy 0 pwl(0 0 1u 0 2u 1)
+ccap capcopy 0 5p

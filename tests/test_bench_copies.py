@@ -1,0 +1,22 @@
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+MIM = re.compile(r"^x\w+ \S+ \S+ sky130_fd_pr__cap_mim_m3_1 (w=\S+ l=\S+ m=\S+ mult=\S+)", re.M)
+
+
+def mim_sizes(path):
+    return MIM.findall((ROOT / path).read_text())
+
+
+def test_ramp_capacitor_copies_match():
+    # the top and ramp benches measure C on their own copy of the ramp capacitor
+    ramp = mim_sizes("spice/ramp.spice")
+    assert len(ramp) == 1
+    assert mim_sizes("benches/top.sp") == ramp
+    assert mim_sizes("benches/ramp.sp") == ramp
+
+
+def test_size_pattern_tells_capacitors_apart():
+    assert mim_sizes("spice/vgen.spice") != mim_sizes("spice/ramp.spice")
+    assert mim_sizes("spice/core.spice") == []
