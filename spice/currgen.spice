@@ -2,19 +2,20 @@
 * loop a, nfet_01v8 pair 1:8, loops.csv row a_reg_k8
 xma1 na na vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=4 mult=4 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 21 at 0.33 uA a finger (nfet_01v8 table, l=4), weak inversion
 xma2 ka na sa vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=32 mult=32 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ K = 8 (loops.csv a_reg_k8), gm/ID 23
-xra sa vss vss sky130_fd_pr__res_high_po w=1 l=166 $ 54 kohm, 1.3 uA loop, sets 1.9 uA on pg
+xra sa vss vss sky130_fd_pr__res_high_po w=1 l=155 $ 50 kohm, 1.4 uA loop, sets 1.9 uA on pg
 xmac pa vcn ka vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ cascode, holds ka near 0.4 V against the supply
 xpa3 pad pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for headroom at ss 1.62 V, gm/ID 6 at l=16 for a 0.5 % mirror sigma
 xpa3c pa vcp pad vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascoded diode, same drain voltage as the copies
 xpa4 pan pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xpa3
 xpa4c na vcp pan vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xpa3c
 
-* loop b, lvt diode against nfet_01v8 1:64, loops.csv row b_lvt_reg_k64
-xmb1 nbd nbd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 m=2 mult=2 ad=0.73 as=0.73 pd=5.6 ps=5.6 $ gm/ID 23 (nfet_01v8_lvt table), same density as the loop table unit
-xmb2 kb nbd sb vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 m=128 mult=128 ad=0.73 as=0.73 pd=5.6 ps=5.6 $ K = 64 (loops.csv b_lvt_reg_k64), gm/ID 25
-xrb sb vss vss sky130_fd_pr__res_high_po w=1 l=700 $ 228 kohm, tuned on core_temp for the least box drift
+* loop b, lvt diode against nfet_01v8, loops.csv row b_lvt_reg_k64
+* the diode is four times the table's area for matching, and its longer channel raises its threshold, so K doubles to keep loop b's resistor voltage at cold
+xmb1 nbd nbd vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/ID 20 at 26 nA/um (nfet_01v8_lvt table, l=16), 160 um2 for a 0.43 mV sigma
+xmb2 kb nbd sb vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 m=128 mult=128 ad=0.73 as=0.73 pd=5.6 ps=5.6 $ K = 128 against the l=16 diode, gm/ID 25
+xrb sb vss vss sky130_fd_pr__res_high_po w=1 l=714 $ 232 kohm, ratio to xra tuned on core_temp for the least box drift
 xmbc pb vcn kb vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.73 as=0.73 pd=5.6 ps=5.6 $ cascode, as xmac
-xpb3 pbd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.19 uA, gm/ID 7 at l=16 for matching
+xpb3 pbd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.27 uA, gm/ID 7 at l=16 for matching
 xpb3c pb vcp pbd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascoded diode
 xpb4 pbn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpb3
 xpb4c nbd vcp pbn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xpb3c
@@ -23,12 +24,12 @@ xpb4c nbd vcp pbn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.5
 xpa6 vcn pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.3 uA, a quarter of loop a
 xmcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ gm/ID 8 at 0.3 uA, vcn about 0.8 V
 xma3 vcp na vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ one finger of xma1, 0.33 uA
-xpcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gm/ID 3, vcp about 1.1 V below vdd
+xpcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ gm/ID 4.4 at 0.4 uA/um (pfet_01v8_lvt table, l=16), keeps the diode-side cascodes out of triode at fs and ff
 
 * subtractor, out = ia - 1.5 ib
 xpa5 pon pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unity copy of loop a
 xpa5c out vcp pon vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xpa3c
-xmb5 out nbd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 m=3 mult=3 ad=0.73 as=0.73 pd=5.6 ps=5.6 $ 1.5 x loop b, alpha = 0.36 with the resistor ratio
+xmb5 out nbd vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 m=3 mult=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.5 x xmb1 from the same unit, 0.35 mV sigma
 xmo1 out out vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 10 at l=16 keeps the copy sigma near 1 %
 
 * pg line, 2.5 x out into a 250-unit cascoded diode
