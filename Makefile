@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv gmid loops calibrate test signoff clean
+.PHONY: all venv gmid loops drift-terms calibrate test signoff clean
 
 all: rtl cosim
 
@@ -21,6 +21,9 @@ gmid: venv
 
 loops: venv
 	$(PYTHON) sizing/loops.py
+
+drift-terms: venv
+	$(PYTHON) sizing/drift_terms.py
 
 calibrate: cosim
 	signoff sim signoff/thorncal.toml top --corner tt
