@@ -69,6 +69,46 @@ Mismatch of short mirrors
    loop PMOS mirrors, the subtractor copy and the output NMOS mirror to l = 16
    brought it to 2.1 %.
 
+Drift spread under mismatch
+   With the first loop B (an lvt diode of w=2.5 l=4, two fingers, and a
+   three-finger copy of it in the subtractor), twenty mismatch samples of
+   core_temp reached 159, 182 and 139 ppm/C at tt, slow and fast, against
+   nominal figures of 44 to 64. ``make drift-terms`` gives each device's share
+   of the spread. The diode xmb1 and the subtracted copy xmb5 held about
+   95 % of the variance, because each 1.2 mV (xmb1) or 1.0 mV (xmb5) of
+   threshold sigma moves the subtracted current by 2.5 to 3 % in weak
+   inversion, and about 54 ppm/C of drift follows from each sigma.
+
+   Attempt 1 doubled the area of both at w=5 l=8. The linear Monte Carlo of
+   the drift terms gave a 99th percentile of 129 to 145 ppm/C, short of the
+   aim of 125 for the worst of 20 samples.
+
+   Attempt 2 took both to w=10 l=16, four times the first area. The worst of
+   20 samples fell to 82 ppm/C, but the longer lvt channel has a higher
+   threshold, which cut loop B's resistor voltage at -20 C from 19 to 3 mV
+   at ff. Loop B's gain would then approach one at cold, so it was not kept.
+
+   Attempt 3, the one kept, uses w=5 l=16 for both (eight times the first
+   area), which also halves the diode's W/L, so K is 128 and loop B's
+   resistor voltage at -20 C rises to 32 to 37 mV over the corners. The
+   resistors were retuned together for the least drift at 1.94 uA (xra 155 um,
+   xrb 714 um). Twenty samples now reach 60, 97 and 86 ppm/C at tt, slow and
+   fast (``signoff sim signoff/thorncal.toml core_temp``, schematic), and the
+   untrimmed current spans 1.59 to 2.39 uA over 120 samples at both
+   temperature ends. xmb1 and xmb5 are still the two largest terms, followed
+   by loop A's diode mirror and the output copies.
+
+Diode-side cascodes in triode
+   With vcp from a w=0.42 pfet_01v8_lvt diode, vcp sat 1.1 to 1.3 V below vdd.
+   At ff and 85 C that left the cascodes of the diode-connected mirror
+   devices with 97 mV (xpa3c) and 64 mV (xpb3c) across them, and 49 mV at fs
+   and 27 C, so the diode side and its copies saw different drain voltages.
+   A w=0.84 bias diode moves vcp about 0.15 V toward vdd. The diode-side
+   cascodes now have at least 0.18 V and the mirror devices at least 0.33 V
+   over tt, ss, ff, sf and fs at both temperature ends (operating points of
+   the core alone). The line sensitivity rose from 0.35 to 0.58 %/V at slow,
+   against the limit of 2 %/V.
+
 Start-up that never fired
    The first start-up pulled its enable node up through three PMOS diodes.
    The operating point still found the working state through gmin stepping,
