@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv gmid loops calibrate test signoff clean
+.PHONY: all venv gmid loops calibrate crossings test signoff clean
 
 all: rtl cosim
 
@@ -24,6 +24,21 @@ loops: venv
 
 calibrate: cosim
 	signoff sim signoff/thorncal.toml top --corner tt
+
+CROSSINGS := cold_slow hot_fast_low ss_rc_low ff_rc_high sf fs hot_slow
+CROSSING_BENCHES := core core_temp core_line startup trim vgen ramp comp top
+
+# outside CI; a failed run is kept in the table, so the loop never stops early
+crossings: venv cosim
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  folder=build/crossings/$$bench/$$corner; rm -rf $$folder; mkdir -p $$folder; \
+	  echo "$$bench at $$corner"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 2 > $$folder/sim.log 2>&1; \
+	  echo $$? > $$folder/sim.rc; grep -v '^Not a sign-off' $$folder/sim.log; \
+	  cp -r build/signoff/crossings.sim.$$bench/spec/$$bench $$folder/runs 2>/dev/null; \
+	  cp build/signoff/crossings.sim.$$bench/spec/table.md $$folder/ 2>/dev/null; \
+	done; done; true
+	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES)
 
 test: venv all
 	$(PYTHON) -m pytest -q tests

@@ -23,7 +23,7 @@ let core_b_ua = i(viu_b)*1e6
 echo "core_a_ua = $&core_a_ua"
 echo "core_b_ua = $&core_b_ua"
 
-* a core left in its zero-current state has no loop gain to speak of
+* refuse a core left at zero current, whose tiny loop gain would pass
 set alive = 0
 if core_a_ua > 0.1 & core_b_ua > 0.1
   set alive = 1
@@ -39,7 +39,7 @@ let loop_b_dc_db = loop_b_db[0]
 let loop_a_peak_db = vecmax(loop_a_db)
 let loop_b_peak_db = vecmax(loop_b_db)
 
-* both loops return in phase at 1 Hz, or the break is not on a self-biased loop
+* refuse a break that does not return in phase at 1 Hz, as a self-biased loop must
 let in_phase_a = real(loop_a[0])
 let in_phase_b = real(loop_b[0])
 
