@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv gmid loops drift-terms calibrate crossings test signoff clean
+.PHONY: all venv gmid loops drift-terms calibrate crossings layout test signoff clean
 
 all: rtl cosim
 
@@ -24,6 +24,9 @@ loops: venv
 
 drift-terms: venv
 	$(PYTHON) sizing/drift_terms.py
+
+layout: venv
+	$(PYTHON) layout/core.py build/layout/core.gds
 
 calibrate: cosim
 	signoff sim signoff/thorncal.toml top --corner tt

@@ -37,6 +37,7 @@ vd7 d7 0 {vdd*b7}
 ven cal_en 0 {vdd*enable}
 
 xdac vdd 0 pg pc d0 d1 d2 d3 d4 d5 d6 d7 cal_en iout iramp trim_dac
+cwpg pg 0 300f $ wire estimate of the level above, pg runs along the dac
 
 * oscillator mirror input
 viout iout load 0

@@ -34,6 +34,7 @@ xdone2p done doneb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24
 * wire estimates
 cwvramp vramp vss 10f $ vramp runs from the ramp to the comparator
 cwvref vref vss 20f $ vref runs to both comparator inputs
+cwpg pg vss 300f $ pg runs along the dac
 cwpc pc vss 150f $ pc runs along the dac beside pg
 cwiramp iramp vss 15f $ iramp runs from the dac to the ramp
 cwiu iu vss 10f $ iu runs from the core to vgen

@@ -1,0 +1,373 @@
+#!/usr/bin/env python3
+"""Draws the core (startup and currgen) as one flat cell on sky130."""
+import sys
+from pathlib import Path
+
+import gdstk
+
+# unit of the trim dac (xpgu, xiuu) and its cascode (xpgc, xiuc)
+UNIT_W, UNIT_L = 0.5, 8
+CASCODE_W, CASCODE_L = 0.5, 1
+UNITS_PG, UNITS_IU = 250, 200
+
+# resistor segments, xra and xrb in series, w=1
+RES_W = 1
+RA_SEGMENTS, RA_L = 5, 155
+RB_SEGMENTS, RB_L = 23, 714
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "npc": (95, 20), "lvtn": (125, 44), "hvtp": (78, 44), "rpm": (86, 20),
+}
+TEXT = {"met2": (69, 5), "met3": (70, 5)}
+
+SD = 0.36           # contacted source or drain between gates
+GAP = 0.6           # between diffusion islands
+HEAD = 0.3          # diffusion to gate contact
+TRACK = 0.6         # met2 track pitch
+BUS = 1.0           # met3 bus pitch
+RING_MARGIN = 1.2   # guard ring to anything inside
+
+cell = gdstk.Cell("core")
+tracks = {}         # (net, y) -> [xmin, xmax]
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def rect(layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                             layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
+
+
+def square(layer, x, y, half):
+    rect(layer, x - half, y - half, x + half, y + half)
+
+
+def contacts(x, y0, y1, base):
+    """licon, li, mcon and met1 along a column from y0 to y1; returns the met1 span"""
+    count = max(1, int((y1 - y0 - 0.12 - 0.17) / 0.36) + 1)
+    first = (y0 + y1) / 2 - (count - 1) * 0.18
+    for index in range(count):
+        y = first + index * 0.36
+        square("licon", x, y, 0.085)
+        square("mcon", x, y, 0.085)
+    last = first + (count - 1) * 0.36
+    rect("li", x - 0.085, first - 0.175, x + 0.085, last + 0.175)
+    if base == "poly":
+        rect("npc", x - 0.185, first - 0.185, x + 0.185, last + 0.185)
+    rect("met1", x - 0.13, first - 0.145, x + 0.13, last + 0.145)
+    return first - 0.145, last + 0.145
+
+
+def nearest(net, y):
+    found = [track for (name, track) in tracks if name == net]
+    if not found:
+        raise SystemExit(f"no track for {net} near y={y:.2f}")
+    return min(found, key=lambda track: (abs(track - y), -track))
+
+
+def connect(net, x, y0, y1):
+    """met1 from a column's contacts to the nearest track of its net, and a via"""
+    track = nearest(net, (y0 + y1) / 2)
+    rect("met1", x - 0.13, min(y0, track - 0.16), x + 0.13, max(y1, track + 0.16))
+    square("via1", x, track, 0.075)
+    span = tracks[(net, track)] or [x, x]
+    tracks[(net, track)] = [min(span[0], x - 0.3), max(span[1], x + 0.3)]
+
+
+def mos(x, y, kind, islands):
+    """a row of diffusion islands with shared source and drain; returns its right edge"""
+    plus = "nsdm" if kind[0] == "n" else "psdm"
+    left = x
+    for width, items in islands:
+        start = x
+        for item in items:
+            if isinstance(item, str):
+                low, high = contacts(x + SD / 2, y, y + width, "diff")
+                connect(item, x + SD / 2, low, high)
+                x += SD
+                continue
+            gate, length = item
+            centre = x + length / 2
+            if nearest(gate, y + width / 2) > y + width / 2:
+                head = y + width + HEAD + 0.085
+                rect("poly", x, y - 0.15, x + length, head + 0.165)
+            else:
+                head = y - HEAD - 0.085
+                rect("poly", x, head - 0.165, x + length, y + width + 0.15)
+            low, high = contacts(centre, head - 0.085, head + 0.085, "poly")
+            connect(gate, centre, low, high)
+            x += length
+        rect("diff", start, y, x, y + width)
+        x += GAP
+    x -= GAP
+    tallest = max(width for width, _ in islands)
+    rect(plus, left - 0.125, y - 0.125, x + 0.125, y + tallest + 0.125)
+    if "lvt" in kind:
+        rect("lvtn", left - 0.18, y - 0.18, x + 0.18, y + tallest + 0.18)
+    if "hvt" in kind:
+        rect("hvtp", left - 0.18, y - 0.18, x + 0.18, y + tallest + 0.18)
+    return x
+
+
+def resistor(x, y, length):
+    """one res_high_po segment, body from y to y + length; returns the two met1 pad centres"""
+    half = RES_W / 2
+    rect("poly", x - half, y - 2.08, x + half, y + length + 2.08)
+    rect("polyres", x - half, y, x + half, y + length)
+    rect("psdm", x - half - 0.11, y - 2.19, x + half + 0.11, y + length + 2.19)
+    rect("npc", x - half - 0.095, y - 2.175, x + half + 0.095, y + length + 2.175)
+    rect("rpm", x - half - 0.29, y - 2.28, x + half + 0.29, y + length + 2.28)
+    slots = max(1, int((RES_W + 0.1 + 0.52) / 0.71))
+    pads = []
+    for edge, sign in ((y + length, 1), (y, -1)):
+        far = edge + sign * 2.0
+        for index in range(slots):
+            slot = x + (index - (slots - 1) / 2) * 0.71
+            rect("licon", slot - 0.095, min(edge, far), slot + 0.095, max(edge, far))
+        rect("li", x - half, min(edge - sign * 0.08, far + sign * 0.08),
+             x + half, max(edge - sign * 0.08, far + sign * 0.08))
+        columns = int((RES_W - 0.37) / 0.36) + 1
+        for column in range(columns):
+            for row in range(6):
+                square("mcon", x + (column - (columns - 1) / 2) * 0.36, edge + sign * (0.095 + row * 0.36), 0.085)
+        rect("met1", x - half + 0.05, min(edge - sign * 0.055, far + sign * 0.05),
+             x + half - 0.05, max(edge - sign * 0.055, far + sign * 0.05))
+        pads.append((x, edge + sign * 1.0))
+    return pads
+
+
+def ring(x0, y0, x1, y1, kind, net):
+    """tap ring with contacts and met1, tied to the net's tracks where they cross it"""
+    plus = "psdm" if kind == "p" else "nsdm"
+    sides = [(x0, y0, x1, y0 + 0.34), (x0, y1 - 0.34, x1, y1), (x0, y0, x0 + 0.34, y1), (x1 - 0.34, y0, x1, y1)]
+    for a, b, c, d in sides:
+        rect("tap", a, b, c, d)
+        rect("li", a, b, c, d)
+        rect("met1", a, b, c, d)
+        rect(plus, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+    for index in range(int((x1 - x0 - 0.6) / 0.5) + 1):
+        for y in (y0 + 0.17, y1 - 0.17):
+            square("licon", x0 + 0.3 + index * 0.5, y, 0.085)
+            square("mcon", x0 + 0.3 + index * 0.5, y, 0.085)
+    for index in range(int((y1 - y0 - 1.2) / 0.5) + 1):
+        for x in (x0 + 0.17, x1 - 0.17):
+            square("licon", x, y0 + 0.6 + index * 0.5, 0.085)
+            square("mcon", x, y0 + 0.6 + index * 0.5, 0.085)
+    if kind == "n":
+        rect("nwell", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    for (name, y), span in tracks.items():
+        if name == net and y0 < y < y1 and span:
+            square("via1", x0 + 0.17, y, 0.075)
+            span[0] = min(span[0], x0)
+
+
+def taps(x0, y, x1, kind):
+    """a tap stripe across a group, joined to its ring by li, so no diffusion is far from a tap"""
+    rect("tap", x0, y, x1, y + 0.34)
+    rect("li", x0, y, x1, y + 0.34)
+    rect("psdm" if kind == "p" else "nsdm", x0, y - 0.125, x1, y + 0.465)
+    for index in range(int((x1 - x0 - 1.0) / 0.5)):
+        square("licon", x0 + 0.75 + index * 0.5, y + 0.17, 0.085)
+
+
+def group(x, y, plan, kind, net):
+    """rows and track bands stacked upwards inside a guard ring; returns the ring's top"""
+    inner = y + RING_MARGIN + 0.34
+    placed, stripes = [], []
+    top = inner
+    for item in plan:
+        if item[0] == "tracks":
+            stripes.append(top + 0.2)
+            top += 0.74
+            for index, name in enumerate(item[1]):
+                tracks[(name, snap(top + 0.3 + index * TRACK))] = None
+            top += 0.3 + (len(item[1]) - 1) * TRACK + 0.3
+        else:
+            tallest = max(width for width, _ in item[2])
+            placed.append((top + HEAD + 0.35, item))
+            top += 2 * (HEAD + 0.35) + tallest
+    right = x
+    for row_y, (_, row_kind, islands) in placed:
+        right = max(right, mos(x + RING_MARGIN + 0.34, row_y, row_kind, islands))
+    ring(x, y, right + RING_MARGIN + 0.34, top + RING_MARGIN + 0.34, kind, net)
+    for stripe in stripes:
+        taps(x, stripe, right + RING_MARGIN + 0.34, kind)
+    return top + RING_MARGIN + 0.34, right + RING_MARGIN + 0.34
+
+
+def buses(x, names):
+    """a met3 bus for every net with more than one track, tracks extended to it, ports labelled"""
+    for key in [key for key, span in tracks.items() if not span]:
+        del tracks[key]
+    order = sorted({name for name, _ in tracks if sum(1 for other, _ in tracks if other == name) > 1})
+    lows, highs = {}, {}
+    for index, name in enumerate(order):
+        column = x + index * BUS
+        for (other, y), span in tracks.items():
+            if other == name:
+                span[0] = min(span[0], column - 0.2)
+                square("via2", column, y, 0.1)
+                lows[name] = min(lows.get(name, y), y)
+                highs[name] = max(highs.get(name, y), y)
+        rect("met3", column - 0.2, lows[name] - 0.3, column + 0.2, highs[name] + 0.3)
+    for (name, y), (x0, x1) in tracks.items():
+        rect("met2", x0, y - 0.15, x1, y + 0.15)
+    for name in names:
+        if name in order:
+            column = x + order.index(name) * BUS
+            cell.add(gdstk.Label(name, (column, (lows[name] + highs[name]) / 2), layer=70, texttype=5))
+        else:
+            (x0, x1), y = next((span, y) for (other, y), span in tracks.items() if other == name)
+            cell.add(gdstk.Label(name, ((x0 + x1) / 2, y), layer=69, texttype=5))
+    return x + len(order) * BUS
+
+
+def dummy(net, length, width):
+    return (width, [net, (net, length), net])
+
+
+def units():
+    """pg and iu units with their cascodes, periods of two interleaved along each row"""
+    periods = UNITS_PG // 2 + UNITS_IU // 2
+    order, placed = [], 0
+    for index in range(periods):
+        if placed < round((index + 1) * (UNITS_PG // 2) / periods):
+            order.append(("pgn", "pg"))
+            placed += 1
+        else:
+            order.append(("iun", "iu"))
+    per_row = 9
+    rows = []
+    for start in range(0, periods, per_row):
+        items = ["vdd", ("vdd", UNIT_L)]
+        for middle, out in order[start:start + per_row]:
+            items += ["vdd", ("pg", UNIT_L), middle, ("pc", CASCODE_L), out, ("pc", CASCODE_L), middle, ("pg", UNIT_L)]
+        items += ["vdd", ("vdd", UNIT_L), "vdd"]
+        rows.append(("row", "p", [(UNIT_W, items)]))
+    plan = [("row", "p", [(0.5, ["vdd", ("vdd", 8), "vdd", ("pc", 8), "pc", ("pc", 8), "vdd", ("pc", 8), "pc",
+                                 ("pc", 8), "vdd", ("vdd", 8), "vdd"])])]
+    bands = [["pc", "vdd", "iu"], ["pg", "pgn", "iun"]]
+    for index, row in enumerate(rows):
+        plan += [("tracks", bands[index % 2]), row]
+    plan.append(("tracks", bands[len(rows) % 2]))
+    return plan
+
+
+def mirrors():
+    """pmos mirrors of both loops with their cascodes, and the cascode bias"""
+    a = [(8, ["vdd", ("vdd", 16), "vdd"]),
+         (8, ["pa", ("vcp", 1), "pad", ("pa", 16), "vdd", ("pa", 16), "pan", ("vcp", 1), "na"]),
+         (8, ["out", ("vcp", 1), "pon", ("pa", 16), "vdd", ("vdd", 16), "vdd"])]
+    b = [(2, ["vdd", ("vdd", 16), "vdd"]),
+         (2, ["pb", ("vcp", 1), "pbd", ("pb", 16), "vdd", ("pb", 16), "pbn", ("vcp", 1), "nbd"]),
+         (2, ["vcn", ("pa", 16), "vdd", ("vdd", 16), "vdd"])]
+    c = [dummy("vdd", 16, 0.84), (0.84, ["vdd", ("vcp", 16), "vcp"]), dummy("vdd", 16, 0.84)]
+    return [("tracks", ["vdd", "pa", "pad", "pan", "pon"]), ("row", "plvt", a),
+            ("tracks", ["pa", "vcp", "na", "out", "vdd"]),
+            ("tracks", ["vdd", "pb", "pa", "pbd", "pbn"]), ("row", "plvt", b),
+            ("tracks", ["vcp", "nbd", "vcn", "vdd"]),
+            ("tracks", ["vdd", "vcp"]), ("row", "plvt", c)]
+
+
+def loop_a():
+    """xma1 and xma3 between the halves of xma2, dummies at both ends"""
+    half = ["sa"] + [net for _ in range(4) for net in (("na", 4), "ka", ("na", 4), "sa")]
+    one = [dummy("vss", 4, 5), (5, half), (5, ["na", ("na", 4), "vss", ("na", 4), "na"]), (5, half), dummy("vss", 4, 5)]
+    two = [dummy("vss", 4, 5), (5, ["vss", ("na", 4), "vcp"]), (5, half),
+           (5, ["na", ("na", 4), "vss", ("na", 4), "na"]), (5, half), dummy("vss", 4, 5)]
+    return [("tracks", ["vss", "sa", "ka"]), ("row", "n", one), ("tracks", ["na", "vss", "sa", "ka"]),
+            ("tracks", ["vss", "vcp", "sa", "ka"]), ("row", "n", two), ("tracks", ["na", "sa", "ka", "vss"])]
+
+
+def loop_b():
+    """xmb1 and xmb5 units in common centroid, between two rows of xmb2 on each side"""
+    fingers = ["sb"] + [net for _ in range(16) for net in (("nbd", 4), "kb", ("nbd", 4), "sb")]
+    side = ("row", "n", [dummy("vss", 4, 2.5), (2.5, fingers), dummy("vss", 4, 2.5)])
+    b1, b5 = (5, ["vss", ("nbd", 16), "nbd"]), (5, ["out", ("nbd", 16), "vss"])
+    centre = ("row", "nlvt", [dummy("vss", 16, 5), b5, b1, b5, b1, b5, dummy("vss", 16, 5)])
+    band = ["vss", "nbd", "sb", "kb"]
+    return [("tracks", band), side, ("tracks", band), side, ("tracks", band),
+            ("tracks", ["out", "nbd", "vss"]), centre, ("tracks", ["vss", "nbd", "out"]),
+            ("tracks", band), side, ("tracks", band), side, ("tracks", band)]
+
+
+def output():
+    """out mirror, pg cascodes, pc sinks, the cascode bias diode and the loop cascodes"""
+    mirror = [dummy("vss", 16, 2), (2, ["vss", ("out", 16), "pgk", ("out", 16), "vss", ("out", 16), "out",
+                                        ("out", 16), "vss", ("out", 16), "pgk", ("out", 16), "vss", ("out", 16), "pgk"]),
+              dummy("vss", 16, 2)]
+    cascode = [(2, ["pgk", ("vcn", 1), "pg", ("vcn", 1), "pgk", ("vcn", 1), "pg", ("vcn", 1), "pgk", ("vcn", 1), "pg"]),
+               (5, ["ka", ("vcn", 1), "pa"]), (2.5, ["kb", ("vcn", 1), "pb"])]
+    sinks = [dummy("vss", 16, 0.42), (0.42, ["vss", ("out", 16), "pc", ("out", 16), "vss", ("out", 16), "pc",
+                                             ("out", 16), "vss", ("vcn", 8), "vcn"]), dummy("vss", 16, 0.42)]
+    return [("tracks", ["vss", "out", "pgk"]), ("row", "n", mirror), ("tracks", ["out", "pgk", "vss"]),
+            ("tracks", ["pgk", "vcn", "ka", "kb"]), ("row", "nlvt", cascode), ("tracks", ["pg", "pa", "pb", "vcn"]),
+            ("tracks", ["vss", "pc", "vcn", "out"]), ("row", "n", sinks), ("tracks", ["vss", "out"])]
+
+
+def resistors(x, y):
+    """xrb in two halves around xra, one dummy at each end, inside a p+ ring"""
+    order = ["vss"] + ["b"] * (RB_SEGMENTS // 2) + ["a"] * RA_SEGMENTS + ["b"] * (RB_SEGMENTS - RB_SEGMENTS // 2) + ["vss"]
+    body = {"a": snap(RA_L / RA_SEGMENTS - 0.16), "b": snap(RB_L / RB_SEGMENTS - 0.16), "vss": snap(RA_L / RA_SEGMENTS - 0.16)}
+    inner_x, pitch = x + 2.5, RES_W + 1.0
+    low = y + 2.5 + 3 * TRACK + 0.3
+    tallest = max(body.values())
+    for index, name in enumerate(["vss", "sa", "sb"]):
+        tracks[(name, snap(y + 2.5 + index * TRACK))] = None
+        tracks[(name, snap(low + tallest + 2.08 * 2 + 2.0 + index * TRACK))] = None
+    segments = {}
+    for index, name in enumerate(order):
+        pads = resistor(inner_x + index * pitch, low + 2.08 + 1.0, body[name])
+        segments.setdefault(name, []).append((index, pads))
+    for index, (top, bottom) in segments["vss"]:
+        for pad in (top, bottom):
+            connect("vss", pad[0], pad[1] - 0.9, pad[1] + 0.9)
+    ends = {"a": ("sa", "vss"), "b": ("sb", "vss")}
+    for name, chain in (("a", segments["a"]), ("b", segments["b"])):
+        side = 1
+        first = chain[0][1][side]
+        connect(ends[name][0], first[0], first[1] - 0.9, first[1] + 0.9)
+        for (index, pads), (following, next_pads) in zip(chain, chain[1:]):
+            side = 1 - side
+            here, there = pads[side], next_pads[side]
+            if following == index + 1:
+                rect("met1", here[0], here[1] - 0.4, there[0], there[1] + 0.4)
+            else:
+                for pad in (here, there):
+                    square("via1", pad[0], pad[1], 0.075)
+                rect("met2", here[0] - 0.2, here[1] - 0.2, there[0] + 0.2, there[1] + 0.2)
+        last = chain[-1][1][1 - side]
+        connect(ends[name][1], last[0], last[1] - 0.9, last[1] + 0.9)
+    rect("rpm", inner_x - RES_W / 2 - 0.29, low + 0.8, inner_x + (len(order) - 1) * pitch + RES_W / 2 + 0.29,
+         low + 5.36 + tallest)
+    right = inner_x + (len(order) - 1) * pitch + 2.5
+    top = low + tallest + 2.08 * 2 + 2.0 + 2 * TRACK + 1.5
+    ring(x, y, right, top, "p", "vss")
+    return top, right
+
+
+def main(path):
+    x0 = 40.0
+    y = 0.0
+    for plan, kind, net in ((loop_a(), "p", "vss"), (loop_b(), "p", "vss"), (output(), "p", "vss")):
+        y, _ = group(x0, y, plan, kind, net)
+        y += 3.0
+    y, _ = resistors(x0, y)
+    y += 5.0
+    y, _ = group(x0, y, mirrors(), "n", "vdd")
+    y += 3.0
+    y, _ = group(x0, y, units(), "n", "vdd")
+    buses(2.0, ["vdd", "vss", "pg", "pc", "iu", "pa", "na", "pb", "nbd", "sb"])
+    library = gdstk.Library("core")
+    library.add(cell)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds")
