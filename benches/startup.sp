@@ -6,12 +6,18 @@ core start-up and settling after a 10 us supply ramp
 .include ../spice/core.spice
 .include ../spice/vgen.spice
 .include ../spice/trim_dac.spice
+.include ../spice/comp.spice
 
 * supplies ramp together, vsu apart so its current can be read
 vdd vdd 0 pwl(0 0 10u {vdd})
 vsu vsu 0 pwl(0 0 10u {vdd})
 xcore vdd vsu 0 pg pc iu core
 xvgen vdd 0 iu vref vgen
+
+* loads the top level puts on pg and pc: the comparator's bias units (enabled, as while cal_en is high) and the wire along the dac
+xcomp vdd 0 pg pc vcm vcm 0 high compout comp
+vcm vcm 0 0.78
+cwpc pc 0 150f
 
 * dac held at the wait code 0x55 with cal_en high
 vhigh high 0 pwl(0 0 10u {vdd})
@@ -32,6 +38,13 @@ let settle = abs(iat30/ifinal - 1)*100
 let inject = -isu*1e9
 echo "settle_error_pct = $&settle"
 echo "inject_na = $&inject"
+
+* final output current, so a dead core fails, and its overshoot from power-up on
+let iout_ua = ifinal*1e6
+echo "iout_ua = $&iout_ua"
+meas tran ipeak max i(viout) from=0 to=60u
+let overshoot = (ipeak/ifinal - 1)*100
+echo "overshoot_pct = $&overshoot"
 
 * pg settling, band of 0.5 mV (about 1 % of the unit current)
 let pgerror = abs(v(pg) - pgfinal)

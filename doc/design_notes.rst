@@ -78,6 +78,33 @@ Start-up that never fired
    both loops conduct into a stack of three NMOS diodes. It draws about
    0.01 nA from vsu once the loops run.
 
+Start-up that died on a slow ramp
+   From a 1 ms supply ramp the diode-stack sense failed: at ss, 1.62 V, 85 C
+   and at fs, 1.8 V, 27 C the output stayed near 0.4 nA. With both loops
+   dead, pa and pb sit 20 to 60 mV below vdd, and the subthreshold leakage of
+   the lvt sense pfets charged the sense node to about 1.07 V into three
+   diodes that need only picoamps, so st fell before either loop conducted.
+   The 10 us ramp hid it because st injected before the leakage had charged
+   the node. The sense now compares currents: the series pair (half of loop
+   A, twice loop B, 92 to 400 nA at lock over the corners and crossings,
+   worst ff, 1.98 V, -20 C, res high) works against an nfet sink mirrored
+   from a pilot of five long pfets with their gates at vss (60 to 185 nA
+   from vdd, the sink 8 to 32 nA). While st is high a second sink doubles
+   the threshold, so the injection holds until the pair carries 17 to 63 nA
+   and on does not chatter once it has risen; while the loops are being
+   injected the pair carries at least 670 nA, ten times that. The dead
+   pair leaks below 2 nA at 85 C with its gates 0.1 V below vdd (0.6 nA at
+   ff), at least five times below the smallest threshold. With the
+   threshold alone the 10 us ramp left st low until the ramp ended, and
+   loop B, slow at -20 C, was still 0.9 % off 20 us later at ff, 1.62 V,
+   res high. A 100 fF MIM capacitor on the sense node and a regular-Vt
+   pull-up on st now start the injection about 6 us into the ramp, which
+   brings that crossing to 0.66 %. The slow corner's settling error is
+   0.21 % (0.23 % before). The startup benches now carry the comparator's
+   bias units on pg and pc and the 150 fF wire on pc, and the startup bench
+   prints its final current (own row startup_current) and overshoot, so a
+   dead core no longer passes.
+
 Trim DAC, ramp and voltage generator
 ------------------------------------
 

@@ -79,3 +79,20 @@ the plan added the last row.
        resettled. The supply budget counts the iout half at 3.7 uA.
      - trim bench figure ``iramp_off_na``; top bench ``idd_ua``; logic test
        checks the 128-cycle settle
+   * - R1
+     - From a 1 ms supply ramp the core stayed at zero current (0.36 nA at
+       ss, 1.62 V, 85 C and 0.33 nA at fs, 1.8 V, 27 C). The leakage of the
+       lvt sense pfets, gates 20 to 60 mV below vdd, charged the sense node
+       into three nfet diodes that need only picoamps, so the injection
+       stopped before either loop conducted. The startup bench's settling
+       figure passed a dead core.
+     - high
+     - The sense pair (half of loop A in series with twice loop B) now
+       works against a threshold sink of 8 to 32 nA, mirrored from a pilot
+       of long pfets, which the pair's leakage (below 2 nA at 85 C) cannot
+       overcome; the sink doubles while st is high, so on does not chatter.
+       The startup benches carry the top level's loads on pg and pc, and
+       the startup bench prints its final current and overshoot.
+     - rows startup_slow (locked) and startup_current (own) at every corner;
+       fault ``tests/faults/startup_threshold_too_strong.patch`` aimed at
+       startup_slow; ``tests/test_bench_measures.py``

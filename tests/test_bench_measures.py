@@ -92,3 +92,41 @@ def test_startup_settling(tmp_path):
         (math.exp(-4) - math.exp(-9) + math.exp(-10)) / (1 - math.exp(-9) + math.exp(-10)) * 100, rel=2e-3)
     assert figures["inject_na"] == pytest.approx(5.0, rel=1e-3)
     assert figures["pg_settle_us"] == pytest.approx(2 * math.log(0.2 / 0.5e-3), abs=0.05)
+
+
+def test_startup_final_current_and_overshoot(tmp_path):
+    figures, _ = measure("startup", "startup_known.sp", tmp_path)
+    final = 2 * (1 - (math.exp(-9) - math.exp(-10)))
+    assert figures["iout_ua"] == pytest.approx(final, rel=2e-3)
+    # the stand-in rises without overshoot, so the peak is the last sample
+    peak = 2 * (1 - math.exp(-10))
+    assert figures["overshoot_pct"] == pytest.approx((peak / final - 1) * 100, abs=0.01)
+
+
+def test_startup_overshoot_of_a_ringing_output(tmp_path):
+    figures, _ = measure("startup", "startup_ringing.sp", tmp_path)
+    step = [k * 1e-3 for k in range(50001)]  # us after the ramp
+    current = [2 * (1 - math.exp(-t / 3) * math.cos(2 * math.pi * t / 8)) for t in step]
+    assert figures["overshoot_pct"] == pytest.approx((max(current) / 2 - 1) * 100, abs=0.1)
+    assert figures["iout_ua"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_startup_dead_core_shows_in_its_current(tmp_path):
+    figures, _ = measure("startup", "startup_dead.sp", tmp_path)
+    # a flat dead output passes the settling figure, the current figure does not
+    assert figures["settle_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["iout_ua"] == pytest.approx(3e-4, rel=1e-3)
+    assert figures["inject_na"] == pytest.approx(20, rel=1e-3)
+
+
+def test_startup_slow_reads_after_the_ramp(tmp_path):
+    figures, _ = measure("startup_slow", "startup_slow_known.sp", tmp_path)
+    # mean of 2 uA (1 - exp(-t/5 us)) from 19 to 21 us after the ramp
+    expected = 2 * (1 - 5 / 2 * (math.exp(-19 / 5) - math.exp(-21 / 5)))
+    assert figures["iout_ua"] == pytest.approx(expected, rel=1e-3)
+    assert figures["inject_na"] == pytest.approx(7.0, rel=1e-3)
+
+
+def test_startup_slow_dead_core(tmp_path):
+    figures, _ = measure("startup_slow", "startup_slow_dead.sp", tmp_path)
+    assert figures["iout_ua"] == pytest.approx(3.6e-4, rel=1e-3)

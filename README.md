@@ -72,8 +72,10 @@ and fast (ff, 1.98 V, 85 C, res and cap low).
 | box drift of the core current, -20 to 85 C (ppm/C) | at most 250 | 48 | 64 | 44 |
 | box drift of I/Vref (ppm/C) | stretch, at most 500 | 38 | 74 | 66 |
 | line sensitivity, 1.62 to 1.98 V (%/V) | at most 2 | 0.31 | 0.36 | 0.28 |
-| current error 20 us after a 10 us supply ramp (%) | at most 1 | 0.001 | 0.23 | 0.000 |
-| start-up current once both loops run (nA) | at most 20 | 0.010 | 0.009 | 0.013 |
+| current error 20 us after a 10 us supply ramp (%) | at most 1 | 0.001 | 0.21 | 0.000 |
+| output current after a 10 us supply ramp (uA), own row | 1.4 to 2.6 | 1.92 | 1.65 | 2.30 |
+| output current 20 us after a 1 ms supply ramp, -20 and 85 C (uA) | 1.4 to 2.6 | 1.92 | 1.65 to 1.66 | 2.30 |
+| start-up current once both loops run (nA) | at most 20 | 0.009 | 0.008 | 0.013 |
 | Vref (V) | 0.70 to 0.86 | 0.765 | 0.778 | 0.763 |
 | trim ratio at code 0 | at most 0.6 | 0.575 | 0.575 | 0.575 |
 | trim ratio at code 255 | at least 1.8 | 1.850 | 1.850 | 1.850 |
@@ -84,6 +86,9 @@ and fast (ff, 1.98 V, 85 C, res and cap low).
 | iramp half with cal_en low (nA) | at most 20 | 0.04 | 0.01 | 0.15 |
 
 The last four lines are the project's own rows, from the calibrated-error budget.
+The three start-up lines come from `signoff sim` runs of the startup and
+startup_slow benches after the start-up was redrawn to sense against a
+threshold current (doc/design_notes.rst, "Start-up that died on a slow ramp").
 The final codes come from the top bench's own `code` figure in the same run.
 The model, the logic's sign-off benches, the flow and the drawn core are not
 built yet, and stand in `signoff/pending`.
