@@ -20,6 +20,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "npc": (95, 20), "lvtn": (125, 44), "hvtp": (78, 44), "rpm": (86, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
 }
 TEXT = {"met2": (69, 5), "met3": (70, 5)}
 
@@ -86,6 +87,9 @@ def mos(x, y, kind, islands):
     for width, items in islands:
         start = x
         for item in items:
+            if item == "":
+                x += SD
+                continue
             if isinstance(item, str):
                 low, high = contacts(x + SD / 2, y, y + width, "diff")
                 connect(item, x + SD / 2, low, high)
@@ -351,6 +355,43 @@ def resistors(x, y):
     return top, right
 
 
+def capacitor(x, y, side, top_net, bottom_net):
+    """mim cap, met3 bottom plate taken down to a track below, met4 top plate up to a track above"""
+    left = x + 2.5
+    rect("capm", left, y + 1.5, left + side, y + 1.5 + side)
+    rect("met3", left - 0.2, y, left + side + 0.2, y + 1.7 + side)
+    rect("met4", left + 0.2, y + 1.7, left + side - 0.2, y + 4.0 + side)
+    rect("met3", left + 0.3, y + 3.1 + side, left + side - 0.3, y + 3.9 + side)
+    count = int((side - 0.8) / 0.4) + 1
+    for row in range(count):
+        for column in range(count):
+            square("via3", left + 0.5 + column * 0.4, y + 2.0 + row * 0.4, 0.1)
+    tracks[(bottom_net, snap(y + 0.6))] = [left - 0.2, left + side + 0.2]
+    tracks[(top_net, snap(y + 3.5 + side))] = [left + 0.3, left + side - 0.3]
+    for index in range(int(side / 2) + 1):
+        square("via2", left + 0.5 + index * 1.0, y + 0.6, 0.1)
+    for index in range(int(side / 4)):
+        square("via3", left + 1.0 + index * 0.6, y + 3.5 + side, 0.1)
+        square("via2", left + side - 1.0 - index * 0.6, y + 3.5 + side, 0.1)
+    return y + 4.5 + side
+
+
+def startup():
+    """threshold pilot and sink, st inverter and injection switches"""
+    row = [(1, ["thd", ("thd", 4), "vss"]), (0.42, ["on", ("thd", 16), "vss", ("thd", 16), "onh", ("st", 1), "on"]),
+           (0.42, ["st", ("on", 2), "vss"]), (0.42, ["na", ("st", 1), "vsu", ("st", 1), "nbd"]),
+           (0.42, ["vcn", ("st", 1), "vsu"]), (1, ["vsu", ("st", 0.5), "out"])]
+    return [("tracks", ["vss", "thd", "onh", "na", "nbd", "vcn"]), ("row", "n", row), ("tracks", ["on", "st", "vsu", "out"])]
+
+
+def sense():
+    """loop sense pair and the threshold pilot chain"""
+    pair = [(4, ["vdd", ("pa", 16), "", ("pb", 16), "on"])]
+    pilot = [(0.42, ["vdd"] + [item for _ in range(5) for item in (("vss", 20), "")][:-1] + ["thd"])]
+    return [("tracks", ["vdd", "pa"]), ("row", "plvt", pair), ("tracks", ["pb", "on"]),
+            ("tracks", ["vdd", "vss"]), ("row", "p", pilot), ("tracks", ["thd"])]
+
+
 def main(path):
     x0 = 40.0
     y = 0.0
@@ -358,11 +399,16 @@ def main(path):
         y, _ = group(x0, y, plan, kind, net)
         y += 3.0
     y, _ = resistors(x0, y)
-    y += 5.0
-    y, _ = group(x0, y, mirrors(), "n", "vdd")
+    y += 3.0
+    y, _ = group(x0, y, startup(), "p", "vss")
+    y = capacitor(x0, y + 1.0, 7, "on", "vss")
+    y, _ = group(x0, y + 3.0, [("tracks", ["vsu"]), ("row", "p", [(0.42, ["vsu", ("on", 2), "st"])]), ("tracks", ["on", "st"])],
+                 "n", "vsu")
+    y += 3.0
+    y, _ = group(x0, y, sense() + mirrors(), "n", "vdd")
     y += 3.0
     y, _ = group(x0, y, units(), "n", "vdd")
-    buses(2.0, ["vdd", "vss", "pg", "pc", "iu", "pa", "na", "pb", "nbd", "sb"])
+    buses(2.0, ["vdd", "vsu", "vss", "pg", "pc", "iu", "pa", "na", "pb", "nbd", "sb"])
     library = gdstk.Library("core")
     library.add(cell)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
