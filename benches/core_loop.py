@@ -79,15 +79,21 @@ def transistors(body):
 
 
 def break_devices(body, gate, diode):
-    """Devices gated by the mirror net whose drain reaches the diode net, directly or by a cascode."""
+    """Devices gated by the mirror net whose drain reaches the diode net, directly or by a cascode.
+
+    Each is returned with the word position of that drain, since an extracted netlist may list
+    source and drain either way round.
+    """
     devices = transistors(body)
     found = []
-    for index, (drain, device_gate, _, _) in devices:
+    for index, (first, device_gate, second, _) in devices:
         if device_gate != gate:
             continue
-        if drain == diode or any({terminals[0], terminals[2]} == {drain, diode}
-                                 for other, terminals in devices if other != index):
-            found.append(index)
+        for position, drain in ((1, first), (3, second)):
+            if drain == diode or any({terminals[0], terminals[2]} == {drain, diode}
+                                     for other, terminals in devices if other != index):
+                found.append((index, position))
+                break
     return found
 
 
@@ -127,10 +133,11 @@ def broken(cells, loop):
                     body[index] = " ".join(words[:position] + PORTS + [renamed[child]] + words[position + 1:])
         else:
             extra = [f"vloop_return loop_return {gate} 0"]
-            for index in break_devices(body, gate, diode):
+            for index, position in break_devices(body, gate, diode):
                 words = body[index].split()
-                drain = words[1]
-                replica = [words[0] + "_replica", drain + "_replica"] + words[2:]
+                drain = words[position]
+                replica = [words[0] + "_replica"] + words[1:]
+                replica[position] = drain + "_replica"
                 words[2] = "loop_drive"
                 body[index] = " ".join(words)
                 # the replica keeps the broken device's gate load on the return net

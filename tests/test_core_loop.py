@@ -119,6 +119,21 @@ def test_break_in_flat_core():
     assert "xpb4 pbn loop_drive vdd vdd" in " ".join(body)
 
 
+def test_break_with_source_and_drain_swapped():
+    # magic may list a mirror device's source first; the replica must then copy its real drain
+    text = (".subckt core vdd vsu vss pg pc iu\n"
+            "X1 pbd vcp pb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1\n"
+            "X2 vdd pb pbd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16\n"
+            "X3 vdd pb pbn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16\n"
+            "X4 pbn vcp nbd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1\n"
+            ".ends core\n")
+    body = core_loop.subckts(core_loop.broken(core_loop.subckts(text), "b"))["core_loop_b"]["body"]
+    assert "X3 vdd loop_drive pbn vdd" in body[2]
+    assert "X3_replica vdd pb pbn_replica vdd" in " ".join(body)
+    assert "eX3_replica pbn_replica 0 pbn 0 1" in body
+    assert not any(line.startswith("X2_replica") for line in body)
+
+
 def test_netlist_without_loop_refused():
     cells = core_cells()
     cells["currgen"]["body"] = [line for line in cells["currgen"]["body"] if not line.startswith("xpb4c")]
