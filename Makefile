@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv gmid loops drift-terms calibrate crossings layout test signoff clean
+.PHONY: all venv gmid loops drift-terms calibrate crossings layout layout-picture test signoff clean
 
 all: rtl cosim
 
@@ -27,6 +27,10 @@ drift-terms: venv
 
 layout: venv
 	$(PYTHON) layout/core.py build/layout/core.gds
+
+# the committed picture, redrawn by hand after a layout change
+layout-picture: layout
+	$(PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png
 
 calibrate: cosim
 	signoff sim signoff/thorncal.toml top --corner tt
