@@ -5,9 +5,9 @@ from pathlib import Path
 
 import gdstk
 
-# unit of the trim dac (xpgu, xiuu) and its cascode (xpgc, xiuc)
+# unit of the trim dac (xpgu, xiuu) and its cascode (xpgc, xiuc); the cascode shares the unit's diffusion, so its width
 UNIT_W, UNIT_L = 0.5, 8
-CASCODE_W, CASCODE_L = 0.5, 1
+CASCODE_L = 1
 UNITS_PG, UNITS_IU = 250, 200
 
 # resistor segments, xra and xrb in series, w=1
@@ -254,7 +254,7 @@ def units():
         items += ["vdd", ("vdd", UNIT_L), "vdd"]
         rows.append(("row", "p", [(UNIT_W, items)]))
     plan = [("row", "p", [(0.5, ["vdd", ("vdd", 8), "vdd", ("pc", 8), "pc", ("pc", 8), "vdd", ("pc", 8), "pc",
-                                 ("pc", 8), "vdd", ("vdd", 8), "vdd"])])]
+                                 ("pc", 8), "vdd", ("vdd", 8), "vdd"])]), ("tracks", ["pc", "vdd"])]
     bands = [["pc", "vdd", "iu"], ["pg", "pgn", "iun"]]
     for index, row in enumerate(rows):
         plan += [("tracks", bands[index % 2]), row]
