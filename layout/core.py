@@ -19,10 +19,10 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "lvtn": (125, 44), "hvtp": (78, 44), "rpm": (86, 20),
+    "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
 }
-TEXT = {"met2": (69, 5), "met3": (70, 5)}
+TEXT = {"met2": 69, "met3": 70}   # label layers, datatype 5
 
 SD = 0.36           # contacted source or drain between gates
 GAP = 0.6           # between diffusion islands
@@ -113,8 +113,6 @@ def mos(x, y, kind, islands):
     rect(plus, left - 0.125, y - 0.125, x + 0.125, y + tallest + 0.125)
     if "lvt" in kind:
         rect("lvtn", left - 0.18, y - 0.18, x + 0.18, y + tallest + 0.18)
-    if "hvt" in kind:
-        rect("hvtp", left - 0.18, y - 0.18, x + 0.18, y + tallest + 0.18)
     return x
 
 
@@ -224,10 +222,10 @@ def buses(x, names):
     for name in names:
         if name in order:
             column = x + order.index(name) * BUS
-            cell.add(gdstk.Label(name, (column, (lows[name] + highs[name]) / 2), layer=70, texttype=5))
+            cell.add(gdstk.Label(name, (column, (lows[name] + highs[name]) / 2), layer=TEXT["met3"], texttype=5))
         else:
             (x0, x1), y = next((span, y) for (other, y), span in tracks.items() if other == name)
-            cell.add(gdstk.Label(name, ((x0 + x1) / 2, y), layer=69, texttype=5))
+            cell.add(gdstk.Label(name, ((x0 + x1) / 2, y), layer=TEXT["met2"], texttype=5))
     return x + len(order) * BUS
 
 
