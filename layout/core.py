@@ -315,7 +315,8 @@ def output():
 def resistors(x, y):
     """xrb in two halves around xra, one dummy at each end, inside a p+ ring"""
     order = ["vss"] + ["b"] * (RB_SEGMENTS // 2) + ["a"] * RA_SEGMENTS + ["b"] * (RB_SEGMENTS - RB_SEGMENTS // 2) + ["vss"]
-    body = {"a": snap(RA_L / RA_SEGMENTS - 0.16), "b": snap(RB_L / RB_SEGMENTS - 0.16), "vss": snap(RA_L / RA_SEGMENTS - 0.16)}
+    # magic extracts the length of the 66/13 marker, which is the body drawn here
+    body = {"a": snap(RA_L / RA_SEGMENTS), "b": snap(RB_L / RB_SEGMENTS), "vss": snap(RA_L / RA_SEGMENTS)}
     inner_x, pitch = x + 2.5, RES_W + 1.0
     low = y + 2.5 + 3 * TRACK + 0.3
     tallest = max(body.values())
