@@ -20,3 +20,16 @@ def test_ramp_capacitor_copies_match():
 def test_size_pattern_tells_capacitors_apart():
     assert mim_sizes("spice/vgen.spice") != mim_sizes("spice/ramp.spice")
     assert mim_sizes("spice/core.spice") == []
+
+
+def pg_wire(path):
+    return re.findall(r"^cwpg pg \S+ (\S+)", (ROOT / path).read_text(), re.M)
+
+
+def test_pg_wire_estimate_copies_match():
+    # the drawn core carries no estimate of its own, so the level above and the benches that place the dac hold it
+    level = pg_wire("spice/thorncal.spice")
+    assert len(level) == 1
+    assert pg_wire("spice/currgen.spice") == []
+    for bench in ("benches/startup.sp", "benches/trim.sp", "benches/ramp.sp"):
+        assert pg_wire(bench) == level
