@@ -179,6 +179,7 @@ def taps(x0, y, x1, kind):
 
 def group(x, y, plan, kind, net):
     """rows and track bands stacked upwards inside a guard ring; returns the ring's top"""
+    # columns of the rows above and below a band both run into it, so only rows drawn alike may share one
     inner = y + RING_MARGIN + 0.34
     placed, stripes = [], []
     top = inner

@@ -58,8 +58,9 @@ pg has settled again.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from
-one run of `signoff run signoff/thorncal.toml` on the current tree. The
+Every figure below comes from the schematic, from one run of
+`signoff run signoff/thorncal.toml` made before the core was drawn. The
+section Layout gives the core's figures on its extracted netlist. The
 corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high)
 and fast (ff, 1.98 V, 85 C, res and cap low).
 
@@ -90,8 +91,8 @@ The three start-up lines come from `signoff sim` runs of the startup and
 startup_slow benches after the start-up was redrawn to sense against a
 threshold current (doc/design_notes.rst, "Start-up that died on a slow ramp").
 The final codes come from the top bench's own `code` figure in the same run.
-The model, the logic's sign-off benches, the flow and the drawn core are not
-built yet, and stand in `signoff/pending`.
+The model, the logic's sign-off benches and the flow are not built yet, and
+stand in `signoff/pending`.
 
 ## Use
 
@@ -107,6 +108,8 @@ failed stands in `signoff/pending`.
 | `make test` | makes the Python environment, builds the logic, runs pytest and then `signoff run` on every configuration in signoff/ |
 | `make gmid` | regenerates the gm/ID tables in sizing/ |
 | `make loops` | regenerates the loop table in sizing/ and ranks the loop pairs |
+| `make layout` | draws the core into build/layout/core.gds |
+| `make layout-picture` | redraws doc/core_layout.png from that GDS |
 
 `.ci/run` calls `make test`. The limits come from `signoff/thorncal.limits.toml`,
 a locked copy that the project never edits. Rows that are not met yet, and
