@@ -34,13 +34,13 @@ xmo1 out out vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 m=2 mult=2 ad=0.58 as=0.58
 * pg line, 2.5 x out into a 250-unit cascoded diode
 xmo2 pgk out vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 x xmo1, 2.4 uA, so pg carries at least 2 uA at every corner
 xmo2c pg vcn pgk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, keeps pg's swing off xmo2
-xpgu pgn pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 m=250 mult=250 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ unit device, 9.5 nA, gm/ID 16 (pfet_01v8 table, l=8)
+xpgu pgn pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 m=250 mult=250 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit device, 9.5 nA, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xpgc pg pc pgn vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=250 mult=250 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ unit cascode, gm/ID 17, leaves 0.25 V across the unit
 cwpg pg vss 300f $ wire estimate, pg runs along the dac
 xpcd pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 m=4 mult=4 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ gm/ID 8.5 at 95 nA each sets pc; four in parallel slew the cascode gates in time
 xmo3 pc out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=4 mult=4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ 95 nA each, 0.38 uA
 
 * untrimmed copy for vgen
-xiuu iun pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 m=200 mult=200 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ 200 units, the untrimmed 1.9 uA
+xiuu iun pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 m=200 mult=200 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 200 units, the untrimmed 1.9 uA
 xiuc iu pc iun vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=200 mult=200 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ cascode
 .ends currgen

@@ -17,10 +17,13 @@ xsr vramp runb iin vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.121
 xsd vss runp iin vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the run switch
 
 * reset
-xrs vramp rstp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 kohm, 20 ns on 5 pF; l=0.5 keeps leakage near 1e-13 A/um
+xrs vramp rstp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 25 ns on 5.6 pF at ss 1.62 V 85 C, so two cycles of reset leave under 0.1 mV; l=0.5 keeps leakage near 1e-13 A/um
 
 * ramp capacitor
 xc vramp vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4 mult=4 $ 25 x 25 um effective, 2 fF/um^2, 1.25 pF each
 
-* wire load: iin from the dac and vramp to the comparator, a few fF each, left to extraction
+* wire estimates
+* iramp from the dac and vramp to the comparator are counted at the top level
+cwvramp vramp vss 8f $ vramp joins the four capacitor plates, the reset switch and the run switch
+cwiin iin vss 5f $ iin runs between the two steering switches
 .ends ramp

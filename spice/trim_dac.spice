@@ -11,13 +11,16 @@ xentp en enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 p
 xpcn ramp_pc en pc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, carries no dc current
 xpcp ramp_pc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, carries no dc current
 
-* fixed part, 115 units each half
-xfou fixed_out_source pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=115 mult=115 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+* fixed part, 115 units each half and half a unit more in the ramp half
+xfou fixed_out_source pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=115 mult=115 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xfoc fixed_out_cascode pc fixed_out_source vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=115 mult=115 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 * held on so that both halves have the same switch in series
 xfos iout vss fixed_out_cascode vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.15 uA from the pfet_01v8_lvt table
-xfru fixed_ramp_source pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=115 mult=115 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xfru fixed_ramp_source pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=115 mult=115 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xfrc fixed_ramp_cascode ramp_pc fixed_ramp_source vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=115 mult=115 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+* half unit, two units in series, so the search settles half a step lower and the quantisation is centred
+xfrh half_mid pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
+xfrt fixed_ramp_source pg half_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
 xfrs iramp enb fixed_ramp_cascode vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.15 uA from the pfet_01v8_lvt table
 
 * bit 0, 1 unit each half
@@ -33,11 +36,11 @@ xdm0p ramp_dump_b0 d0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 
 xdm0q ramp_dump_b0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
 xdm0n ramp_dump_b0 d0_b dump_mid0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
 xdm0m dump_mid0 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xou0 out_source0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 mult=1 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xou0 out_source0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xoc0 out_cascode0 pc out_source0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 mult=1 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 xos0 iout d0_b out_cascode0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.28 uA from the pfet_01v8_lvt table, 30 mV drop at 1.0 V out
 xod0 vss d0_t out_cascode0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
-xru0 ramp_source0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 mult=1 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xru0 ramp_source0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xrc0 ramp_cascode0 ramp_pc ramp_source0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 mult=1 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 xrs0 iramp ramp_on_b0 ramp_cascode0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
 xrd0 vss ramp_dump_b0 ramp_cascode0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
@@ -55,11 +58,11 @@ xdm1p ramp_dump_b1 d1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 
 xdm1q ramp_dump_b1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
 xdm1n ramp_dump_b1 d1_b dump_mid1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
 xdm1m dump_mid1 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xou1 out_source1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xou1 out_source1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xoc1 out_cascode1 pc out_source1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 xos1 iout d1_b out_cascode1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.28 uA from the pfet_01v8_lvt table, 30 mV drop at 1.0 V out
 xod1 vss d1_t out_cascode1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
-xru1 ramp_source1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xru1 ramp_source1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xrc1 ramp_cascode1 ramp_pc ramp_source1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 xrs1 iramp ramp_on_b1 ramp_cascode1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
 xrd1 vss ramp_dump_b1 ramp_cascode1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
@@ -77,11 +80,11 @@ xdm2p ramp_dump_b2 d2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 
 xdm2q ramp_dump_b2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
 xdm2n ramp_dump_b2 d2_b dump_mid2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
 xdm2m dump_mid2 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xou2 out_source2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xou2 out_source2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xoc2 out_cascode2 pc out_source2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 xos2 iout d2_b out_cascode2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.28 uA from the pfet_01v8_lvt table, 30 mV drop at 1.0 V out
 xod2 vss d2_t out_cascode2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
-xru2 ramp_source2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xru2 ramp_source2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xrc2 ramp_cascode2 ramp_pc ramp_source2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 xrs2 iramp ramp_on_b2 ramp_cascode2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
 xrd2 vss ramp_dump_b2 ramp_cascode2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
@@ -99,11 +102,11 @@ xdm3p ramp_dump_b3 d3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 
 xdm3q ramp_dump_b3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
 xdm3n ramp_dump_b3 d3_b dump_mid3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
 xdm3m dump_mid3 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xou3 out_source3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xou3 out_source3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xoc3 out_cascode3 pc out_source3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 xos3 iout d3_b out_cascode3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.28 uA from the pfet_01v8_lvt table, 30 mV drop at 1.0 V out
 xod3 vss d3_t out_cascode3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
-xru3 ramp_source3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xru3 ramp_source3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xrc3 ramp_cascode3 ramp_pc ramp_source3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 xrs3 iramp ramp_on_b3 ramp_cascode3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
 xrd3 vss ramp_dump_b3 ramp_cascode3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
@@ -121,11 +124,11 @@ xdm4p ramp_dump_b4 d4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 
 xdm4q ramp_dump_b4 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
 xdm4n ramp_dump_b4 d4_b dump_mid4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
 xdm4m dump_mid4 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xou4 out_source4 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xou4 out_source4 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xoc4 out_cascode4 pc out_source4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 xos4 iout d4_b out_cascode4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.28 uA from the pfet_01v8_lvt table, 30 mV drop at 1.0 V out
 xod4 vss d4_t out_cascode4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
-xru4 ramp_source4 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xru4 ramp_source4 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xrc4 ramp_cascode4 ramp_pc ramp_source4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 xrs4 iramp ramp_on_b4 ramp_cascode4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
 xrd4 vss ramp_dump_b4 ramp_cascode4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
@@ -143,11 +146,11 @@ xdm5p ramp_dump_b5 d5_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 
 xdm5q ramp_dump_b5 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
 xdm5n ramp_dump_b5 d5_b dump_mid5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
 xdm5m dump_mid5 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xou5 out_source5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xou5 out_source5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xoc5 out_cascode5 pc out_source5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 xos5 iout d5_b out_cascode5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.28 uA from the pfet_01v8_lvt table, 30 mV drop at 1.0 V out
 xod5 vss d5_t out_cascode5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
-xru5 ramp_source5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xru5 ramp_source5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xrc5 ramp_cascode5 ramp_pc ramp_source5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 xrs5 iramp ramp_on_b5 ramp_cascode5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
 xrd5 vss ramp_dump_b5 ramp_cascode5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
@@ -165,11 +168,11 @@ xdm6p ramp_dump_b6 d6_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 
 xdm6q ramp_dump_b6 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
 xdm6n ramp_dump_b6 d6_b dump_mid6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
 xdm6m dump_mid6 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xou6 out_source6 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xou6 out_source6 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xoc6 out_cascode6 pc out_source6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 xos6 iout d6_b out_cascode6 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.28 uA from the pfet_01v8_lvt table, 30 mV drop at 1.0 V out
 xod6 vss d6_t out_cascode6 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
-xru6 ramp_source6 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xru6 ramp_source6 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xrc6 ramp_cascode6 ramp_pc ramp_source6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 xrs6 iramp ramp_on_b6 ramp_cascode6 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
 xrd6 vss ramp_dump_b6 ramp_cascode6 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
@@ -187,14 +190,41 @@ xdm7p ramp_dump_b7 d7_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 
 xdm7q ramp_dump_b7 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pfet
 xdm7n ramp_dump_b7 d7_b dump_mid7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
 xdm7m dump_mid7 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xou7 out_source7 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=128 mult=128 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xou7 out_source7 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xoc7 out_cascode7 pc out_source7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=128 mult=128 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 xos7 iout d7_b out_cascode7 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.28 uA from the pfet_01v8_lvt table, 30 mV drop at 1.0 V out
 xod7 vss d7_t out_cascode7 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
-xru7 ramp_source7 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=128 mult=128 $ unit, gm/ID 16 at 20 nA/um from the pfet_01v8 table
+xru7 ramp_source7 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xrc7 ramp_cascode7 ramp_pc ramp_source7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=128 mult=128 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 xrs7 iramp ramp_on_b7 ramp_cascode7 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
 xrd7 vss ramp_dump_b7 ramp_cascode7 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output switch
 
-* wire load: pg, pc and ramp_pc cross both halves, about 60 fF each of routing, left to extraction
+* wire estimates
+* the units fill the array and every cascode and switch sits in one row along its edge, beside the ramp
+* pg and pc along the array are counted in currgen and at the top level
+cwrpc ramp_pc vss 60f $ ramp_pc runs along the ramp half's cascodes
+cwen en vss 30f $ en runs along the switch row
+cwenb enb vss 30f $ enb runs along the switch row
+cwout iout vss 20f $ iout runs along the switch row
+cwramp iramp vss 20f $ iramp runs along the switch row
+
+* unit drains, from the array to the cascode row, held still by the cascodes
+cwfos fixed_out_source vss 20f
+cwfrs fixed_ramp_source vss 20f
+cwos0 out_source0 vss 20f
+cwrs0 ramp_source0 vss 20f
+cwos1 out_source1 vss 20f
+cwrs1 ramp_source1 vss 20f
+cwos2 out_source2 vss 20f
+cwrs2 ramp_source2 vss 20f
+cwos3 out_source3 vss 20f
+cwrs3 ramp_source3 vss 20f
+cwos4 out_source4 vss 20f
+cwrs4 ramp_source4 vss 20f
+cwos5 out_source5 vss 20f
+cwrs5 ramp_source5 vss 20f
+cwos6 out_source6 vss 20f
+cwrs6 ramp_source6 vss 20f
+cwos7 out_source7 vss 20f
+cwrs7 ramp_source7 vss 20f
 .ends trim_dac

@@ -73,33 +73,68 @@ def test_trim_without_ramp_current(tmp_path):
 
 # ramp
 
+RUN = 17 * 125e-9
+
+
 def ramp_charge(volts, base, window, bottom):
     return base * volts + window * min(max((volts - bottom) / 0.01, 0), 1)
 
 
-@pytest.mark.parametrize("case, base, mim, window, bottom", [
-    ("ramp_high.sp", 4.344e-12, 4.3e-12, 20e-15, 0.785),
-    ("ramp_short.sp", 5.664e-12, 5.6e-12, 50e-15, 0.55),
-])
-def test_ramp(case, base, mim, window, bottom, tmp_path):
-    figures, _ = measure("ramp", case, tmp_path)
-    end = (2.05e-6 * 2000e-9 + 6e-15 - 10e-15 - window) / base
-    top = min(end - 0.03, 0.78)
-    cap = (ramp_charge(top, base, window, bottom) - ramp_charge(0.05, base, window, bottom)) / (top - 0.05)
+def ramp_volts(charge, base, window, bottom):
+    if charge <= base * bottom:
+        return charge / base
+    if charge >= base * (bottom + 0.01) + window:
+        return (charge - window) / base
+    return (charge + window * bottom / 0.01) / (base + window / 0.01)
 
-    assert figures["iramp_ratio"] == pytest.approx(205 / 200, rel=1e-5)
+
+@pytest.mark.parametrize("case, base, mim, window, bottom, reset", [
+    ("ramp_high.sp", 4.344e-12, 4.3e-12, 20e-15, 0.785, 1e-3),
+    ("ramp_low.sp", 5.664e-12, 5.6e-12, 50e-15, 0.55, 20e-6),
+])
+def test_ramp(case, base, mim, window, bottom, reset, tmp_path):
+    figures, _ = measure("ramp", case, tmp_path)
+
+    # the stand-in's output half gives 10 nA a unit, its ramp half 5 units more than the output's
+    code = math.floor(mim * 0.78 / (16 * 125e-9 * 10e-9) - 115.5)
+    iramp = 10e-9 * (120 + code)
+
+    # charge on vramp at sample k (1 ns each), run edges at 251 and 2376
+    def volts(k):
+        return ramp_volts(iramp * (k - 251) * 1e-9 + 6e-15, base, window, bottom)
+
+    end = ramp_volts(iramp * RUN - 4e-15, base, window, bottom)
+    cap = (ramp_charge(0.78, base, window, bottom) - ramp_charge(0.05, base, window, bottom)) / (0.78 - 0.05)
+    start_line = volts(301) - (volts(501) - volts(301)) * 50 / 200
+    stop_line = volts(2326) + (volts(2326) - volts(2126)) * 50 / 200
+
+    assert figures["code"] == code
+    assert figures["iramp_ratio"] == pytest.approx((120 + code) / (115.5 + code), rel=1e-5)
     assert figures["vramp_end_v"] == pytest.approx(end, rel=1e-4)
     assert figures["cap_per_volt_ff"] == pytest.approx(cap * 1e15, rel=1e-4)
     assert figures["parasitic_ff"] == pytest.approx((cap - mim) * 1e15, abs=0.5)
+    assert figures["charge_start_fc"] == pytest.approx(start_line * cap * 1e15, abs=0.05)
+    assert figures["charge_stop_fc"] == pytest.approx((end - stop_line) * cap * 1e15, abs=0.05)
 
-    # the kicks land where the capacitor is linear, but the bench scales them by the mean capacitance
-    assert figures["charge_start_fc"] == pytest.approx(6 * cap / base, abs=0.02)
-    assert figures["charge_stop_fc"] == pytest.approx(-10 * cap / base, abs=0.02)
+    # the stand-in's reset conductance rises from 2626.5 to 2627 ns
+    charge = ramp_charge(end, base, window, bottom)
+    step = 0.01e-9
+    for k in range(int(249.5e-9 / step)):
+        conductance = reset * min((k + 0.5) * step / 0.5e-9, 1)
+        charge -= conductance * ramp_volts(charge, base, window, bottom) * step
+    residual = ramp_volts(charge, base, window, bottom)
+    assert figures["reset_residual_mv"] == pytest.approx(residual * 1e3, rel=2e-3, abs=1e-3)
+
+
+def test_ramp_that_stops_below_vref(tmp_path):
+    figures, log = measure("ramp", "ramp_short.sp", tmp_path)
+    assert figures["vramp_end_v"] < 0.81
+    assert_refused(figures, log, "iramp_ratio", "cap_per_volt_ff", "parasitic_ff", "charge_start_fc", "charge_stop_fc")
 
 
 def test_ramp_that_never_rises(tmp_path):
     figures, log = measure("ramp", "ramp_stuck.sp", tmp_path)
-    assert_refused(figures, log, "cap_per_volt_ff", "parasitic_ff", "charge_start_fc", "charge_stop_fc")
+    assert_refused(figures, log, "iramp_ratio", "cap_per_volt_ff", "parasitic_ff", "charge_start_fc", "charge_stop_fc")
 
 
 # vgen

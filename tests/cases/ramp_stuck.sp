@@ -16,24 +16,35 @@ rhold vramp vss 1k
 
 vdd vdd 0 {vdd}
 
-vd0 d0 0 {vdd}
-vd1 d1 0 0
-vd2 d2 0 {vdd}
-vd3 d3 0 0
-vd4 d4 0 {vdd}
-vd5 d5 0 0
-vd6 d6 0 {vdd}
-vd7 d7 0 0
+* code, set again by the bench
+.param code=85
+.param b0={code-2*floor(code/2)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)}
+.param b4={floor(code/16)-2*floor(code/32)}
+.param b5={floor(code/32)-2*floor(code/64)}
+.param b6={floor(code/64)-2*floor(code/128)}
+.param b7={floor(code/128)-2*floor(code/256)}
+vd0 d0 0 {vdd*b0}
+vd1 d1 0 {vdd*b1}
+vd2 d2 0 {vdd*b2}
+vd3 d3 0 {vdd*b3}
+vd4 d4 0 {vdd*b4}
+vd5 d5 0 {vdd*b5}
+vd6 d6 0 {vdd*b6}
+vd7 d7 0 {vdd*b7}
 ven cal_en 0 {vdd}
 
 xdac vdd 0 pg pc d0 d1 d2 d3 d4 d5 d6 d7 cal_en iout iramp trim_dac
 viout iout load 0
 rload load 0 100k
 
-vrst rst 0 pwl(0 {vdd} 250n {vdd} 252n 0 2500n 0 2502n {vdd})
-vrun run 0 pwl(0 0 250n 0 252n {vdd} 2250n {vdd} 2252n 0)
+vrst rst 0 pwl(0 {vdd} 250n {vdd} 252n 0 2625n 0 2627n {vdd})
+vrun run 0 pwl(0 0 250n 0 252n {vdd} 2375n {vdd} 2377n 0)
 viin iramp iin 0
 xramp vdd 0 iin rst run vramp ramp
+vinn inn 0 0.78
 
 vcap cap 0 pwl(0 0 100n 0 1100n 1)
 ccap cap 0 4.3p
