@@ -69,9 +69,8 @@ let cap_copy = -mean(i(vcap)[300,900])*1e-6
 let vref = v(inn)[0]
 
 * the search settles on the last code whose ramp stays below vref in 16 periods
-* the ramp half carries half a unit more than the output half
-let fixed_out = 115
-let fixed_ramp = 115.5
+* the ramp half carries 1.5 units more than the output half
+let fixed_ramp = 116.5
 let predicted = cap_copy*vref/(16*125n*i_unit) - fixed_ramp
 let code = floor(predicted)
 if code < 0
@@ -95,7 +94,7 @@ let code = $code_level
 let vref = $vref_level
 let cap_copy = $cap_level
 let fixed_out = 115
-let fixed_ramp = 115.5
+let fixed_ramp = 116.5
 
 * sample index of a time: t/dt, run edges at 251 ns and 2376 ns
 let dt = 1n

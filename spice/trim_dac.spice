@@ -11,14 +11,15 @@ xentp en enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 p
 xpcn ramp_pc en pc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, carries no dc current
 xpcp ramp_pc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, carries no dc current
 
-* fixed part, 115 units each half and half a unit more in the ramp half
+* fixed part, 115 units in the output half and 116.5 in the ramp half
+* the extra 1.5 units offset the parasitic on vramp, about one step, and half a step of quantisation, which centres the error
 xfou fixed_out_source pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=115 mult=115 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
 xfoc fixed_out_cascode pc fixed_out_source vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=115 mult=115 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
 * held on so that both halves have the same switch in series
 xfos iout vss fixed_out_cascode vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.15 uA from the pfet_01v8_lvt table
-xfru fixed_ramp_source pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=115 mult=115 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
-xfrc fixed_ramp_cascode ramp_pc fixed_ramp_source vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=115 mult=115 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
-* half unit, two units in series, so the search settles half a step lower and the quantisation is centred
+xfru fixed_ramp_source pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=116 mult=116 $ unit, gm/ID 14 at 24 nA/um (pfet_01v8 table, l=16), 2.9 % current sigma
+xfrc fixed_ramp_cascode ramp_pc fixed_ramp_source vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=116 mult=116 $ gm/ID 17 at 20 nA/um from the pfet_01v8 table
+* half unit, two units in series
 xfrh half_mid pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
 xfrt fixed_ramp_source pg half_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
 xfrs iramp enb fixed_ramp_cascode vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at 1.15 uA from the pfet_01v8_lvt table

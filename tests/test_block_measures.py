@@ -96,7 +96,7 @@ def test_ramp(case, base, mim, window, bottom, reset, tmp_path):
     figures, _ = measure("ramp", case, tmp_path)
 
     # the stand-in's output half gives 10 nA a unit, its ramp half 5 units more than the output's
-    code = math.floor(mim * 0.78 / (16 * 125e-9 * 10e-9) - 115.5)
+    code = math.floor(mim * 0.78 / (16 * 125e-9 * 10e-9) - 116.5)
     iramp = 10e-9 * (120 + code)
 
     # charge on vramp at sample k (1 ns each), run edges at 251 and 2376
@@ -109,7 +109,7 @@ def test_ramp(case, base, mim, window, bottom, reset, tmp_path):
     stop_line = volts(2326) + (volts(2326) - volts(2126)) * 50 / 200
 
     assert figures["code"] == code
-    assert figures["iramp_ratio"] == pytest.approx((120 + code) / (115.5 + code), rel=1e-5)
+    assert figures["iramp_ratio"] == pytest.approx((120 + code) / (116.5 + code), rel=1e-5)
     assert figures["vramp_end_v"] == pytest.approx(end, rel=1e-4)
     assert figures["cap_per_volt_ff"] == pytest.approx(cap * 1e15, rel=1e-4)
     assert figures["parasitic_ff"] == pytest.approx((cap - mim) * 1e15, abs=0.5)
