@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv gmid loops drift-terms calibrate crossings test signoff clean
+.PHONY: all venv gmid loops drift-terms calibrate crossings test signoff clean FORCE
 
 all: rtl cosim
 
@@ -29,19 +29,21 @@ calibrate: cosim
 	signoff sim signoff/thorncal.toml top --corner tt
 
 CROSSINGS := cold_slow hot_fast_low ss_rc_low ff_rc_high sf fs hot_slow
-CROSSING_BENCHES := core core_temp core_line startup trim vgen ramp comp top
+CROSSING_BENCHES := core core_temp core_line startup startup_slow core_loop trim vgen ramp comp top
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner)/sim.rc))
 
-# outside CI; a failed run is kept in the table, so the loop never stops early
+# outside CI, one run a bench and crossing (make -j N crossings); a failed run is kept in the table
 crossings: venv cosim
-	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-	  folder=build/crossings/$$bench/$$corner; rm -rf $$folder; mkdir -p $$folder; \
-	  echo "$$bench at $$corner"; \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 2 > $$folder/sim.log 2>&1; \
-	  echo $$? > $$folder/sim.rc; grep -v '^Not a sign-off' $$folder/sim.log; \
-	  cp -r build/signoff/crossings.sim.$$bench/spec/$$bench $$folder/runs 2>/dev/null; \
-	  cp build/signoff/crossings.sim.$$bench/spec/table.md $$folder/ 2>/dev/null; \
-	done; done; true
+	$(MAKE) $(CROSSING_RUNS)
 	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES)
+
+build/crossings/%/sim.rc: FORCE
+	@set -- $(subst /, ,$*); rm -rf $(@D); mkdir -p $(@D); echo "$$1 at $$2"; \
+	signoff sim benches/crossings.toml $$1 --corner $$2 --samples 0 -j 1 --out $(@D)/sim > $(@D)/sim.log 2>&1; \
+	echo $$? > $@; grep -v '^Not a sign-off' $(@D)/sim.log; \
+	cp -r $(@D)/sim/spec/$$1 $(@D)/runs 2>/dev/null; cp $(@D)/sim/spec/table.md $(@D)/ 2>/dev/null; true
+
+FORCE:
 
 test: venv all
 	$(PYTHON) -m pytest -q tests
