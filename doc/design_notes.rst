@@ -184,21 +184,34 @@ Helper subcircuit defined twice
   cells and into the deck, and ngspice warned of a redefinition. trim_dac is
   now flat.
 
-Slow ramp short of vref
-  With the capacitor high (5.6 pF) and code 0x55, vramp ends at 0.71 V. A
-  measure at 0.78 V would fail and void the run. cap_per_volt_ff is taken
-  from 0.05 V up to 0.78 V, or up to 30 mV below the end of the ramp,
-  whichever is lower.
+Ramp bench at a fixed code
+  The ramp bench first held code 0x55 at every corner. With the capacitor
+  high, vramp then ended at 0.586 V at slow, and the figures meant to run up
+  to vref stopped at 0.556 V. At slow's real code (150) the parasitic was
+  24.3 fF where the bench read 19.6 fF. The bench now measures the output
+  current at code 85, the bench copy of the capacitor and vref in a first
+  run, and ramps at floor(C·Vref/(16T·unit) − 116.5), within two codes of
+  the search (87, 148 and 33 against 85, 150 and 32 in the top bench). The
+  ramp lasts 17 periods, so vramp ends 38 to 41 mV past vref, and the bench
+  refuses to print any ramp figure when it falls short by 30 mV. Every
+  figure up to vref is now taken up to vref. At slow the parasitic reads
+  33.3 fF and the stop charge 1.87 fC.
 
 Reference diode too high
   The zero-tc point of nfet_01v8 is near 0.9 V. vgen uses one nfet_01v8_lvt,
   w=0.7 l=4, which holds 0.77 V at its zero-tc point with 2 uA.
 
-Half-to-half mismatch (open)
-  Mismatch between the two halves is 0.48 % sigma in iramp_over_iout over
-  30 samples at tt. This is what the w=0.5 l=8 unit gives, gm/ID 16 times
-  0.21 mV for 200 units, times the square root of 2. It goes straight into
-  the calibrated error.
+Unit size against pg settling
+  The w=0.5 l=8 unit had a current sigma of 4.9 % (200 copies of a 400-unit
+  diode at tt), which put 0.48 % sigma between the two halves and 0.75 LSB
+  on the 127 to 128 step. Every unit on pg adds to the gate load that the pg
+  diode must slew after start-up, so the unit's area is bounded by
+  startup_settle. At w=0.42, the startup bench's settling error at slow was
+  0.24, 0.26, 0.28, 0.42, 0.64, 1.10, 1.98 and 3.48 % for l = 10, 12, 14,
+  16, 17, 18, 19 and 20. l=16 was kept, with a 2.9 % unit sigma. Forty DAC
+  instances at tt gave a 127 to 128 step of 0.90 LSB mean with 0.48 LSB
+  sigma (one of 40 non-monotonic), and 0.26 % sigma between the halves at
+  code 150. A larger unit needs the pg diode at 4 uA.
 
 Comparator
 ----------
@@ -292,6 +305,53 @@ Minimum-length PMOS leakage outside the comparator
    had 0.15 um pfets after the comparator had moved to 0.25 um. At ff 85 C
    each off pfet leaks about 50 nA, about 2 uA over the DAC. Every logic pfet
    is now l = 0.25.
+
+Ramp reset too weak at ss, 1.62 V, 85 C
+   At this crossing the whole circuit calibrated to −0.94 % (code 145), where
+   every other corner gave +0.28 to +0.93 %. The comparator, trim and ramp
+   benches showed no cause there. In the top bench vramp started each trial
+   after the second at 10 to 16 mV, because the w=0.42 l=0.5 reset switch
+   has a time constant near 60 ns there, against two cycles (250 ns) of
+   reset, and every later decision moved by about 1.7 %. The reset switch is
+   now w=1. The ramp bench prints the residual after two cycles of reset
+   (12.8 mV with the old switch, 0.004 mV now), and an own row holds it under
+   1 mV. The circuit now calibrates to +0.19 % (code 148) there.
+
+Ramp current lost to the DAC node at fast
+   With 40 fF of wire on iramp, iramp over iout at fast read 0.99762 at the
+   search's code, against 0.99857 without the wire estimates. Once the run
+   switch leaves saturation, iin follows vramp and the DAC's output node
+   takes part of the ramp's charge. A run switch of l=3 raised fast to
+   0.99799 but dropped slow to 0.99796 on the DAC's output headroom, so it
+   was not kept. The ramp half's cascodes and switches now sit in one row
+   along the edge of the array, which shortens iramp to 20 fF, and the ratio
+   reads 0.99809 against the limit of 0.998. A biased cascode between the
+   DAC and the run switch would remove the loss and is not built.
+
+Centring the calibrated error
+   The search keeps the last code whose ramp stays below vref, which puts
+   the error between 0 and +1 LSB, and the 43 to 46 fF on vramp adds 0.8 to
+   1.0 %, about one more step. With half a unit added to the ramp half the
+   error at fast was still +0.93 %. The ramp half's fixed part is now 116
+   units plus a half unit made of two units in series, which measured 0.50
+   unit (iramp over iout at code 85 went from 1.00003 to 1.00253). The
+   nominal errors are now +0.10, +0.28 and +0.25 % at tt, slow and fast
+   (top bench, schematic). Five mismatch samples a corner spread from −1.45
+   to +0.71 % with a sigma of 0.66 to 0.86 %, most of it from the comparator.
+
+Loop gain of the self-biased loops
+   The core_loop bench breaks each loop at the gate of its mirror's output
+   device (xpa4 at pa, xpb4 at pb), found by its connections in the netlist
+   that signoff supplies, with a replica of the device left on the gate net
+   and a 1e12 H inductor closing the loop at DC. Neither response rises
+   above its DC value. Loop B is the weaker one at cold, because the
+   threshold difference of its two flavours grows as it cools and its
+   resistor voltage falls. With the first loop B its gain reached −4.05 dB at
+   fast and −20 C, and the hand figure (gm2/gm1)/(1 + (gm2 + gmb2)·R) gave
+   −4.45 dB against −4.56 dB measured at tt. With the longer diode and K of
+   128 the worst is −5.18 dB at fast, −20 C, and loop A stays near −9 dB
+   (core_loop, schematic). The startup benches print the overshoot of the
+   output current after the supply ramp, at most 0.004 % over the corners.
 
 Supply current
 --------------
