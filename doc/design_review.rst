@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any sizing, by reading and hand calculation
 against the kit's model files. Each finding below had a failing case. The
 table gives the fix and the test or run that covers it. A second reading of
-the plan added the last row.
+the plan added DR-7. The rows from R1 on come from a review of the first
+landing, which ran its benches at more corners, ramps and mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +97,63 @@ the plan added the last row.
      - rows startup_slow (locked) and startup_current (own) at every corner;
        fault ``tests/faults/startup_threshold_too_strong.patch`` aimed at
        startup_slow; ``tests/test_bench_measures.py``
+   * - R2
+     - Twenty mismatch samples of core_temp reached 182 ppm/C at slow (mean
+       73, sigma 37) against nominal figures of 44 to 64, because loop B's
+       lvt diode and its 1.5 times copy in the subtractor carried 1.0 to
+       1.2 mV of threshold sigma at gm/ID near 23.
+     - medium
+     - ``make drift-terms`` found those two devices holding about 95 % of the
+       spread. Both now use a w=5 l=16 unit at eight times the first area,
+       K rose to 128 to keep loop B's resistor voltage at cold, and the
+       resistors were retuned. The worst of 20 samples is 60, 97 and 86 ppm/C
+       at tt, slow and fast.
+     - locked row drift_mismatch at every corner; ``make drift-terms``
+   * - R3
+     - The ramp bench held code 0x55 at every corner, so at slow vramp ended
+       at 0.586 V and the figures up to vref stopped at 0.556 V (parasitic
+       19.6 fF read where 24.3 fF held at the real code).
+     - medium
+     - The bench ramps at the code that C·Vref/(16T) predicts from its own
+       first run, past vref by at least 30 mV, and refuses to print when it
+       falls short.
+     - ramp bench rows at every corner; ``tests/test_block_measures.py``
+   * - R4
+     - The w=0.5 l=8 unit had a 4.7 % current sigma, the 127 to 128 step a
+       0.75 LSB sigma (non-monotonic on about 9 % of dies), and the halves
+       0.48 % sigma. Five samples of the whole calibration at slow spread
+       from −0.19 to +1.30 %, and fast sat at +0.93 % nominal.
+     - medium
+     - Unit w=0.42 l=16 (2.9 % sigma, halves 0.26 %), as large as the pg
+       settling allows. The ramp half holds 1.5 units more than the output
+       half, which centres the quantisation and the parasitic on vramp
+       (nominal +0.10, +0.28 and +0.25 %).
+     - own row cal_error_mismatch, 5 samples at every corner; trim and
+       startup benches
+   * - R5
+     - The diode-side cascodes xpa3c and xpb3c sat in triode at fast (97 and
+       64 mV). The startup bench lacked the top level's 150 fF on pc and the
+       comparator's bias units. trim_dac and ramp had no wire estimates, and
+       the benches named the kit by an absolute path.
+     - low
+     - A wider vcp diode leaves at least 0.18 V on the diode-side cascodes
+       at every process corner and temperature end. The startup benches
+       carry the comparator and the pc wire. trim_dac and ramp carry wire
+       estimates. The benches name the kit through ``$PDK_ROOT``.
+     - core_line and startup benches; operating points in the design notes
+   * - R6
+     - At ss, 1.62 V, 85 C the whole circuit calibrated to −0.94 %, the only
+       negative result among the corners run.
+     - high
+     - The ramp's reset switch (about 60 ns there) left 10 to 16 mV on vramp
+       after two cycles of reset. It is now w=1, leaving 0.004 mV, and the
+       circuit calibrates to +0.19 % there.
+     - own row ramp_reset (residual under 1 mV) at every corner; crossings
+       table
+   * - S1
+     - Loop B's resistor voltage falls at cold, so its loop gain comes near
+       one. The first design reached −4.05 dB at fast and −20 C.
+     - medium
+     - The longer loop B diode with K of 128 raises that voltage to 32 to
+       37 mV at −20 C. The worst loop gain is now −5.18 dB.
+     - locked row stability (core_loop bench) at every corner, −20 and 85 C
