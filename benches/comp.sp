@@ -1,5 +1,5 @@
 comp bench: offset, supply current and decision delay
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/startup.spice
 .include ../spice/currgen.spice
 .include ../spice/core.spice
