@@ -353,6 +353,123 @@ Loop gain of the self-biased loops
    (core_loop, schematic). The startup benches print the overshoot of the
    output current after the supply ramp, at most 0.004 % over the corners.
 
+Crossings
+---------
+
+``make -j 5 crossings`` runs each block's shortest bench once, with no
+mismatch, at the crossings of the specification's ranges, and writes
+build/crossings/table.md. It is not part of CI. The table below is from
+the run on commit b05b3bf, on the schematic. Rows with their own
+temperatures (startup_slow and core_loop) run at -20 and 85 C there, and
+their figures are the worse of the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 1.62 V, -20 C, R C high
+     - ff, 1.62 V, 85 C, R C low
+     - ss, 1.62 V, -20 C, R C low
+     - ff, 1.98 V, 85 C, R C high
+     - sf, 1.8 V, 27 C
+     - fs, 1.8 V, 27 C
+     - ss, 1.62 V, 85 C, R C high
+   * - core current (uA)
+     - 1.690
+     - 2.292
+     - 2.285
+     - 1.703
+     - 1.912
+     - 1.969
+     - 1.696
+   * - box drift (ppm/C)
+     - 40
+     - 35
+     - 15
+     - 27
+     - 50
+     - 47
+     - 40
+   * - line sensitivity (%/V)
+     - 0.59
+     - 0.41
+     - 0.52
+     - 0.45
+     - 0.53
+     - 0.44
+     - 0.39
+   * - settling error after 10 us ramp (%)
+     - 0.29
+     - 0.00
+     - 0.06
+     - 0.00
+     - 0.00
+     - 0.01
+     - 0.01
+   * - current after 1 ms ramp (uA)
+     - 1.696
+     - 2.292
+     - 2.286
+     - 1.704
+     - 1.919
+     - 1.967
+     - 1.696
+   * - worst loop gain (dB)
+     - -9.3
+     - -8.8
+     - -8.9
+     - -9.2
+     - -9.2
+     - -9.0
+     - -9.3
+   * - Vref (V)
+     - 0.781
+     - 0.763
+     - 0.827
+     - 0.708
+     - 0.732
+     - 0.803
+     - 0.780
+   * - iramp over iout, against 0.998 to 1.002
+     - 0.9992
+     - **0.9974**
+     - 0.9994
+     - **0.9980**
+     - 0.9994
+     - **0.9980**
+     - 0.9982
+   * - ramp parasitic (fF)
+     - 33.3
+     - 36.3
+     - 33.8
+     - 35.1
+     - 33.6
+     - 35.2
+     - 34.7
+   * - calibrated error, whole circuit (%)
+     - +0.21
+     - +0.02
+     - +0.07
+     - +0.25
+     - -0.25
+     - +0.05
+     - +0.27
+   * - final code
+     - 145
+     - 32
+     - 45
+     - 119
+     - 76
+     - 89
+     - 144
+
+Every run finished. The ramp's current ratio missed its row at three
+crossings (bold), 0.99738, 0.99797 and 0.99798. Vref comes within 8 mV
+of its lower limit at ff with R and C high. Every other row held. The
+loop-gain rows at these crossings are taken at -20 and 85 C, which is
+where the row is defined, so the crossings' own temperatures do not
+reach that bench.
+
 Supply current
 --------------
 
