@@ -49,7 +49,8 @@ def run(folder):
     found = {}
     errors = []
     for log in logs:
-        found.update(figures(log))
+        for name, value in figures(log).items():
+            found.setdefault(name, []).append(value)
         errors += [line.strip() for line in log.read_text(errors="replace").splitlines()
                    if line.strip().lower().startswith("error")]
     status = []
@@ -83,7 +84,9 @@ def main():
         for found, _, _ in results.values():
             keys += [key for key in found if key not in keys]
         for key in keys:
-            cells = [f"{results[name][0][key]:.4g}" if key in results[name][0] else "-" for name in names]
+            # a bench with its own temperatures runs more than once at a crossing, so every value is shown
+            cells = [" / ".join(f"{value:.4g}" for value in results[name][0][key]) if key in results[name][0] else "-"
+                     for name in names]
             lines.append(f"| {bench} | {key} | " + " | ".join(cells) + " |")
         states = ["not run" if results[name][1] == "not run" else "failed" if results[name][1] else "ok"
                   for name in names]

@@ -361,7 +361,7 @@ mismatch, at the crossings of the specification's ranges, and writes
 build/crossings/table.md. It is not part of CI. The table below is from
 the run on commit b05b3bf, on the schematic. Rows with their own
 temperatures (startup_slow and core_loop) run at -20 and 85 C there, and
-their figures are the worse of the two.
+both figures are given.
 
 .. list-table::
    :header-rows: 1
@@ -406,22 +406,22 @@ their figures are the worse of the two.
      - 0.00
      - 0.01
      - 0.01
-   * - current after 1 ms ramp (uA)
-     - 1.696
-     - 2.292
-     - 2.286
-     - 1.704
-     - 1.919
-     - 1.967
-     - 1.696
-   * - worst loop gain (dB)
-     - -9.3
-     - -8.8
-     - -8.9
-     - -9.2
-     - -9.2
-     - -9.0
-     - -9.3
+   * - current after 1 ms ramp, -20 and 85 C (uA)
+     - 1.690, 1.696
+     - 2.301, 2.292
+     - 2.285, 2.286
+     - 1.706, 1.704
+     - 1.910, 1.919
+     - 1.977, 1.967
+     - 1.690, 1.696
+   * - loop gain, -20 and 85 C (dB)
+     - -5.7, -9.3
+     - -5.2, -8.8
+     - -5.7, -8.9
+     - -5.2, -9.2
+     - -5.7, -9.2
+     - -5.2, -9.0
+     - -5.7, -9.3
    * - Vref (V)
      - 0.781
      - 0.763
@@ -465,10 +465,8 @@ their figures are the worse of the two.
 
 Every run finished. The ramp's current ratio missed its row at three
 crossings (bold), 0.99738, 0.99797 and 0.99798. Vref comes within 8 mV
-of its lower limit at ff with R and C high. Every other row held. The
-loop-gain rows at these crossings are taken at -20 and 85 C, which is
-where the row is defined, so the crossings' own temperatures do not
-reach that bench.
+of its lower limit at ff with R and C high. Every other row held. Loop B's
+gain at -20 C is the closest to its row, -5.2 dB against -3 dB.
 
 Supply current
 --------------

@@ -18,7 +18,18 @@ def folder(tmp_path, log, code="0"):
 
 def test_figures_read(tmp_path):
     found, failure, _ = crossings.run(folder(tmp_path, "vref_v = 0.7775\nnoise = text\n"))
-    assert found == {"vref_v": 0.7775}
+    assert found == {"vref_v": [0.7775]}
+    assert failure == ""
+
+
+def test_every_run_kept(tmp_path):
+    for temp, gain in (("temp_-20", "-5.7"), ("temp_85", "-9.3")):
+        runs = tmp_path / "runs" / temp
+        runs.mkdir(parents=True)
+        (runs / "command.log").write_text(f"loop_gain_db = {gain}\n")
+    (tmp_path / "sim.rc").write_text("0\n")
+    found, failure, _ = crossings.run(tmp_path)
+    assert found == {"loop_gain_db": [-5.7, -9.3]}
     assert failure == ""
 
 
