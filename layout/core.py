@@ -5,9 +5,9 @@ from pathlib import Path
 
 import gdstk
 
-# unit of the trim dac (xpgu, xiuu) and its cascode (xpgc, xiuc); the cascode shares the unit's diffusion, so its width
-UNIT_W, UNIT_L = 0.5, 8
-CASCODE_L = 1
+# unit of the trim dac (xpgu, xiuu) and its cascode (xpgc, xiuc)
+UNIT_W, UNIT_L = 0.42, 16
+CASCODE_W, CASCODE_L = 0.5, 1
 UNITS_PG, UNITS_IU = 250, 200
 
 # resistor segments, xra and xrb in series, w=1
@@ -235,7 +235,7 @@ def dummy(net, length, width):
 
 
 def units():
-    """pg and iu units with their cascodes, periods of two interleaved along each row"""
+    """pg and iu units with their cascodes, periods of two interleaved along each row, each on its own diffusion"""
     periods = UNITS_PG // 2 + UNITS_IU // 2
     order, placed = [], 0
     for index in range(periods):
@@ -247,11 +247,11 @@ def units():
     per_row = 9
     rows = []
     for start in range(0, periods, per_row):
-        items = ["vdd", ("vdd", UNIT_L)]
+        islands = [dummy("vdd", UNIT_L, UNIT_W)]
         for middle, out in order[start:start + per_row]:
-            items += ["vdd", ("pg", UNIT_L), middle, ("pc", CASCODE_L), out, ("pc", CASCODE_L), middle, ("pg", UNIT_L)]
-        items += ["vdd", ("vdd", UNIT_L), "vdd"]
-        rows.append(("row", "p", [(UNIT_W, items)]))
+            islands += [(UNIT_W, [middle, ("pg", UNIT_L), "vdd", ("pg", UNIT_L), middle]),
+                        (CASCODE_W, [middle, ("pc", CASCODE_L), out, ("pc", CASCODE_L), middle])]
+        rows.append(("row", "p", islands + [dummy("vdd", UNIT_L, UNIT_W)]))
     plan = [("row", "p", [(0.5, ["vdd", ("vdd", 8), "vdd", ("pc", 8), "pc", ("pc", 8), "vdd", ("pc", 8), "pc",
                                  ("pc", 8), "vdd", ("vdd", 8), "vdd"])]), ("tracks", ["pc", "vdd"])]
     bands = [["pc", "vdd", "iu"], ["pg", "pgn", "iun"]]
