@@ -94,6 +94,49 @@ The final codes come from the top bench's own `code` figure in the same run.
 The model, the logic's sign-off benches and the flow are not built yet, and
 stand in `signoff/pending`.
 
+## Layout
+
+![core layout](doc/core_layout.png)
+
+The core (start-up and current generator) is drawn by layout/core.py as one
+flat cell, which `make layout` writes to build/layout/core.gds. Devices stand
+in rows of shared diffusion. Every source, drain and gate contact rises on
+met1 to a met2 track beside its row, and the tracks of a net used in more than
+one place meet on a met3 bus at the left edge, where the ports and the probed
+nets (pa, na, pb, nbd, sb) are labelled. Each NMOS group sits in a p+ ring
+tied to vss and each PMOS group in an n+ ring tied to vdd, with a tap stripe
+in every track band for the latch-up rules. The start-up's pull-up has its own
+well on vsu. The unit's W and L are constants at the top of the script.
+
+| group | arrangement |
+|---|---|
+| loop A | xma1 (4 units) and xma3 between the two halves of xma2 (32) in each of two rows, dummies at the ends |
+| loop B | xmb5 and xmb1 units as 5 1 5 1 5 between dummies, two rows of xmb2 (128) above and two below |
+| resistors | xra as 5 and xrb as 23 straight segments of 31 um, xrb split around xra, a shorted dummy at each end |
+| PMOS mirrors | xpa3 and xpa4, and xpb3 and xpb4, mirrored about a shared vdd with their cascodes outside, xpa5 and xpa6 beside them, dummies at the ends |
+| DAC units | 25 rows of 9 unit pairs, pg and iu pairs alternating, dummies at the ends |
+
+signoff/core.toml checks the drawn core alone (Magic and KLayout DRC, netgen
+LVS, extraction and the core_iu bench), and signoff/thorncal.toml simulates
+the extracted core in every bench. The cell is 153,344 um² with 11.7 pF of
+extracted wiring capacitance, 2.5 pF of it on pg. The DAC units set its width.
+The figures below come from `signoff sim` of the core benches on the extracted
+core.
+
+| figure | limit | tt | slow | fast |
+|---|---|---|---|---|
+| core current into 0.78 V at -20 C (uA) | | 1.887 | 1.642 | 2.237 |
+| box drift of the core current (ppm/C) | at most 250 | 45.3 | 73.3 | 21.8 |
+| line sensitivity (%/V) | at most 2 | 0.49 | 0.60 | 0.41 |
+| loop gain, worst of -20 and 85 C (dB) | at most -3 | -5.45 | -5.71 | -5.18 |
+| box drift of I/Vref (ppm/C) | stretch, at most 500 | 40.9 | 86.2 | 44.9 |
+
+The extracted current is about 3% lower because the kit's res_high_po model
+gives every instance its own head (about 300 ohm and 0.25 um of body), so the
+segmented xra and xrb are about 3% higher than the single resistors of the
+schematic. The head has no temperature coefficient, which also moves the
+drift.
+
 ## Use
 
 The project needs ngspice 45, Verilator, Icarus Verilog, the sky130A PDK under
