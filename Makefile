@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all venv gmid loops drift-terms calibrate crossings layout layout-picture test signoff clean FORCE
 
-all: rtl cosim
+all: rtl cosim layout
 
 include rtl/Makefile.inc
 
@@ -32,7 +32,7 @@ layout: venv
 layout-picture: layout
 	$(PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png
 
-calibrate: cosim
+calibrate: cosim layout
 	signoff sim signoff/thorncal.toml top --corner tt
 
 CROSSINGS := cold_slow hot_fast_low ss_rc_low ff_rc_high sf fs hot_slow
