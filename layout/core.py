@@ -13,7 +13,7 @@ UNITS_PG, UNITS_IU = 250, 200
 # resistor segments, xra and xrb in series, w=1
 RES_W = 1
 RA_SEGMENTS, RA_L = 5, 155
-RB_SEGMENTS, RB_L = 23, 714
+RB_SEGMENTS, RB_L = 23, 706
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),

@@ -13,7 +13,7 @@ xpa4c na vcp pan vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.5
 * the diode has eight times its first area for matching, and its longer channel raises its threshold, so K doubles to keep loop b's resistor voltage at cold
 xmb1 nbd nbd vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/ID 20 at 26 nA/um (nfet_01v8_lvt table, l=16), 160 um2 for a 0.43 mV sigma
 xmb2 kb nbd sb vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 m=128 mult=128 ad=0.73 as=0.73 pd=5.6 ps=5.6 $ K = 128 against the l=16 diode, gm/ID 25
-xrb sb vss vss sky130_fd_pr__res_high_po w=1 l=714 $ 232 kohm, ratio to xra tuned on core_temp for the least box drift
+xrb sb vss vss sky130_fd_pr__res_high_po w=1 l=706 $ 230 kohm, ratio to xra tuned on the extracted core for the least box drift
 xmbc pb vcn kb vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.73 as=0.73 pd=5.6 ps=5.6 $ cascode, as xmac
 xpb3 pbd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.27 uA, gm/ID 7 at l=16 for matching
 xpb3c pb vcp pbd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascoded diode
