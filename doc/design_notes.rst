@@ -351,7 +351,10 @@ Loop gain of the self-biased loops
    −4.45 dB against −4.56 dB measured at tt. With the longer diode and K of
    128 the worst is −5.18 dB at fast, −20 C, and loop A stays near −9 dB
    (core_loop, schematic). The startup benches print the overshoot of the
-   output current after the supply ramp, at most 0.004 % over the corners.
+   output current after the supply ramp, at most 0.004 % over the corners. vgen
+   holds no loop (a diode fed by iu, a series resistor and a capacitor) and
+   the comparator's preamp runs open loop, so the core's two loops are the
+   only self-biased loops with a stability row.
 
 Crossings
 ---------
