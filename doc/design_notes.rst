@@ -318,15 +318,26 @@ Ramp reset too weak at ss, 1.62 V, 85 C
    1 mV. The circuit now calibrates to +0.19 % (code 148) there.
 
 Ramp current lost to the DAC node at fast
-   With 40 fF of wire on iramp, iramp over iout at fast read 0.99762 at the
-   search's code, against 0.99857 without the wire estimates. Once the run
-   switch leaves saturation, iin follows vramp and the DAC's output node
-   takes part of the ramp's charge. A run switch of l=3 raised fast to
-   0.99799 but dropped slow to 0.99796 on the DAC's output headroom, so it
-   was not kept. The ramp half's cascodes and switches now sit in one row
-   along the edge of the array, which shortens iramp to 20 fF, and the ratio
-   reads 0.99809 against the limit of 0.998. A biased cascode between the
-   DAC and the run switch would remove the loss and is not built.
+   iramp over iout read 0.99809 at the fast corner and 0.99738 at ff, 1.62 V,
+   85 C, against 0.998. The lvt run switch (w=0.42 l=2, gate at vss) left
+   saturation once vramp passed its threshold, about 0.3 V at ff and 85 C,
+   so iin rose with vramp (0.948 to 1.054 V) and the DAC's iramp node took
+   part of the ramp's charge. A DC sweep of the ramp half moved less than
+   0.02 % up to 1.2 V, so the loss was the node's charge and not the DAC's
+   output resistance. Attempt 1, a run switch of l=3, raised fast to 0.99799
+   but dropped slow to 0.99796 on the DAC's headroom. Attempt 2 shortened
+   iramp to 20 fF by placing the ramp half's cascodes and switches in one
+   row (0.99809). Attempt 3, the one kept, makes both steering switches
+   pfet_01v8 w=4 l=0.5. The regular-vt threshold keeps the run switch
+   saturated past vref at every corner, and iin moves by less than 6 mV over
+   the ramp. It sits at 1.02 V at ff, 1.62 V, 85 C and 1.21 V at ss, -20 C,
+   below the 1.25 to 1.3 V where the DAC starts to lose current. The ratio
+   now reads 0.99977, 0.99958 and 0.99989 at tt, slow and fast and 0.99958
+   to 0.99987 at the seven crossings (ramp bench, schematic), and an own row
+   holds it at the fast corner and 1.62 V. The start charge moved from
+   about -4.0 to -4.6 fC against its limit of 5.85 fC. Wider or longer
+   switches put iin at 1.33 V (w=1 l=1) or 1.44 V (w=0.84 l=2) at slow,
+   where the DAC lost up to 1.2 %.
 
 Centring the calibrated error
    The search keeps the last code whose ramp stays below vref, which puts
@@ -351,7 +362,7 @@ Loop gain of the self-biased loops
    −4.45 dB against −4.56 dB measured at tt. With the longer diode and K of
    128 the worst is −5.18 dB at fast, −20 C, and loop A stays near −9 dB
    (core_loop, schematic). The startup benches print the overshoot of the
-   output current after the supply ramp, at most 0.004 % over the corners. vgen
+   output current after the supply ramp, at most 0.02 % over the corners and crossings. vgen
    holds no loop (a diode fed by iu, a series resistor and a capacitor) and
    the comparator's preamp runs open loop, so the core's two loops are the
    only self-biased loops with a stability row.
