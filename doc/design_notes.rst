@@ -482,6 +482,15 @@ crossings (bold), 0.99738, 0.99797 and 0.99798. Vref comes within 8 mV
 of its lower limit at ff with R and C high. Every other row held. Loop B's
 gain at -20 C is the closest to its row, -5.2 dB against -3 dB.
 
+Two benches were run again at the crossings after later changes, with
+``signoff sim benches/crossings.toml BENCH --corner ...``. With the
+regular-vt ramp switches, iramp over iout reads 0.99958 to 0.99987 at the
+seven crossings and the whole circuit calibrates to -0.25 to +0.27 %
+(ramp and top benches, schematic). With the drawn core, the startup
+bench's settling error is 0.0005 to 0.15 % at the crossings and 0.76 % at
+the slow corner itself, the thinnest margin of the start-up rows (startup
+bench, extracted core).
+
 Supply current
 --------------
 
