@@ -9,6 +9,7 @@ import gdstk
 UNIT_W, UNIT_L = 0.42, 16
 CASCODE_W, CASCODE_L = 0.5, 1
 UNITS_PG, UNITS_IU = 250, 200
+UNITS_PER_ROW = 4
 
 # resistor segments, xra and xrb in series, w=1
 RES_W = 1
@@ -97,12 +98,14 @@ def mos(x, y, kind, islands):
                 continue
             gate, length = item
             centre = x + length / 2
+            # only a neck as wide as the contact leaves the gate, which keeps the long gates' poly off the well
+            rect("poly", x, y - 0.15, x + length, y + width + 0.15)
             if nearest(gate, y + width / 2) > y + width / 2:
                 head = y + width + HEAD + 0.085
-                rect("poly", x, y - 0.15, x + length, head + 0.165)
+                rect("poly", centre - 0.165, y + width, centre + 0.165, head + 0.165)
             else:
                 head = y - HEAD - 0.085
-                rect("poly", x, head - 0.165, x + length, y + width + 0.15)
+                rect("poly", centre - 0.165, head - 0.165, centre + 0.165, y)
             low, high = contacts(centre, head - 0.085, head + 0.085, "poly")
             connect(gate, centre, low, high)
             x += length
@@ -203,12 +206,13 @@ def group(x, y, plan, kind, net):
     return top + RING_MARGIN + 0.34, right + RING_MARGIN + 0.34
 
 
-def buses(x, names):
+def buses(x, names, joined=(), last=()):
     """a met3 bus for every net with more than one track, tracks extended to it, ports labelled"""
     for key in [key for key, span in tracks.items() if not span]:
         del tracks[key]
-    order = sorted({name for name, _ in tracks if sum(1 for other, _ in tracks if other == name) > 1})
-    lows, highs = {}, {}
+    order = sorted({name for name, _ in tracks if sum(1 for other, _ in tracks if other == name) > 1} | set(joined),
+                   key=lambda name: (name in last, last.index(name) if name in last else 0, name))
+    lows, highs, columns = {}, {}, {}
     for index, name in enumerate(order):
         column = x + index * BUS
         for (other, y), span in tracks.items():
@@ -217,7 +221,7 @@ def buses(x, names):
                 square("via2", column, y, 0.1)
                 lows[name] = min(lows.get(name, y), y)
                 highs[name] = max(highs.get(name, y), y)
-        rect("met3", column - 0.2, lows[name] - 0.3, column + 0.2, highs[name] + 0.3)
+        columns[name] = [column, lows[name] - 0.3, highs[name] + 0.3]
     for (name, y), (x0, x1) in tracks.items():
         rect("met2", x0, y - 0.15, x1, y + 0.15)
     for name in names:
@@ -227,7 +231,20 @@ def buses(x, names):
         else:
             (x0, x1), y = next((span, y) for (other, y), span in tracks.items() if other == name)
             cell.add(gdstk.Label(name, ((x0 + x1) / 2, y), layer=TEXT["met2"], texttype=5))
-    return x + len(order) * BUS
+    return columns
+
+
+def strap(left, right, y):
+    """met4 from a bus column of one bank to the same net's column in the other"""
+    for column in (left, right):
+        column[1], column[2] = min(column[1], y - 0.4), max(column[2], y + 0.4)
+        square("via3", column[0], y, 0.1)
+    rect("met4", left[0] - 0.3, y - 0.3, right[0] + 0.3, y + 0.3)
+
+
+def draw_columns(columns):
+    for column, low, high in columns.values():
+        rect("met3", column - 0.2, low, column + 0.2, high)
 
 
 def dummy(net, length, width):
@@ -236,19 +253,29 @@ def dummy(net, length, width):
 
 def units():
     """pg and iu units with their cascodes, periods of two interleaved along each row, each on its own diffusion"""
+    # rows on either side of a pgn and iun band must be drawn alike, so rows go in identical pairs
     periods = UNITS_PG // 2 + UNITS_IU // 2
-    order, placed = [], 0
-    for index in range(periods):
-        if placed < round((index + 1) * (UNITS_PG // 2) / periods):
-            order.append(("pgn", "pg"))
-            placed += 1
-        else:
-            order.append(("iun", "iu"))
-    per_row = 9
+    per_row = UNITS_PER_ROW
+    count = -(-periods // per_row)
+    sizes = [per_row] * (count - 1) + [periods - per_row * (count - 1)]
+    patterns, weight, placed = [], 0, 0
+    for index in range(0, count, 2):
+        copies = 2 if index + 1 < count else 1
+        pattern = []
+        for _ in range(sizes[index]):
+            weight += copies
+            if placed + copies <= round(weight * (UNITS_PG // 2) / periods):
+                pattern.append(("pgn", "pg"))
+                placed += copies
+            else:
+                pattern.append(("iun", "iu"))
+        patterns += [pattern] * copies
+    if placed != UNITS_PG // 2:
+        raise SystemExit(f"{placed} pg periods placed instead of {UNITS_PG // 2}")
     rows = []
-    for start in range(0, periods, per_row):
+    for pattern in patterns:
         islands = [dummy("vdd", UNIT_L, UNIT_W)]
-        for middle, out in order[start:start + per_row]:
+        for middle, out in pattern:
             islands += [(UNIT_W, [middle, ("pg", UNIT_L), "vdd", ("pg", UNIT_L), middle]),
                         (CASCODE_W, [middle, ("pc", CASCODE_L), out, ("pc", CASCODE_L), middle])]
         rows.append(("row", "p", islands + [dummy("vdd", UNIT_L, UNIT_W)]))
@@ -393,22 +420,46 @@ def sense():
 
 
 def main(path):
+    global tracks
+
+    # smaller groups in a column, their bus at the left
     x0 = 40.0
     y = 0.0
+    right = x0
     for plan, kind, net in ((loop_a(), "p", "vss"), (loop_b(), "p", "vss"), (output(), "p", "vss")):
-        y, _ = group(x0, y, plan, kind, net)
+        y, edge = group(x0, y, plan, kind, net)
+        right = max(right, edge)
         y += 3.0
-    y, _ = resistors(x0, y)
+    y, edge = resistors(x0, y)
+    right = max(right, edge)
     y += 3.0
     y, _ = group(x0, y, startup(), "p", "vss")
+    cap_low = y
     y = capacitor(x0, y + 1.0, 7, "on", "vss")
+    cap_high = y
     y, _ = group(x0, y + 3.0, [("tracks", ["vsu"]), ("row", "p", [(0.42, ["vsu", ("on", 2), "st"])]), ("tracks", ["on", "st"])],
                  "n", "vsu")
     y += 3.0
-    y, _ = group(x0, y, sense() + mirrors(), "n", "vdd")
-    y += 3.0
-    y, _ = group(x0, y, units(), "n", "vdd")
-    buses(2.0, ["vdd", "vsu", "vss", "pg", "pc", "iu", "pa", "na", "pb", "nbd", "sb"])
+    y, edge = group(x0, y, sense() + mirrors(), "n", "vdd")
+    right = max(right, edge)
+    shared = ["pc", "pg", "vdd"]
+    small = buses(2.0, ["vdd", "vsu", "vss", "pg", "pc", "pa", "na", "pb", "nbd", "sb"], joined=shared)
+
+    # unit array to the right, its own bus between the two, pg nearest the array
+    tracks = {}
+    bank = right + 2.0
+    group(bank + 7 * BUS, 0.0, units(), "n", "vdd")
+    array = buses(bank, ["iu"], joined=shared, last=["pg"])
+
+    for name in shared:
+        low = max(small[name][1], array[name][1])
+        high = min(small[name][2], array[name][2])
+        y = (low + high) / 2 if high > low + 1.0 else small[name][2] + 0.5
+        if cap_low - 1.0 < y < cap_high + 1.0:
+            raise SystemExit(f"the {name} strap crosses the mim cap")
+        strap(small[name], array[name], y)
+    draw_columns(small)
+    draw_columns(array)
     library = gdstk.Library("core")
     library.add(cell)
     Path(path).parent.mkdir(parents=True, exist_ok=True)

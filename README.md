@@ -114,12 +114,16 @@ well on vsu. The unit's W and L are constants at the top of the script.
 | loop B | xmb5 and xmb1 units as 5 1 5 1 5 between dummies, two rows of xmb2 (128) above and two below |
 | resistors | xra as 5 and xrb as 23 straight segments of 31 um, xrb split around xra, a shorted dummy at each end |
 | PMOS mirrors | xpa3 and xpa4, and xpb3 and xpb4, mirrored about a shared vdd with their cascodes outside, xpa5 and xpa6 beside them, dummies at the ends |
-| DAC units | 25 rows of 9 unit pairs, pg and iu pairs alternating, dummies at the ends |
+| DAC units | 56 rows of 4 unit pairs and one of a single pair, pg and iu pairs interleaved, the two rows either side of a pgn and iun band drawn alike, dummies at the ends |
 
 signoff/core.toml checks the drawn core alone (Magic and KLayout DRC, netgen
 LVS, extraction and the core_iu bench), and signoff/thorncal.toml simulates
-the extracted core in every bench. The cell is 153,344 um² with 11.7 pF of
-extracted wiring capacitance, 2.5 pF of it on pg. The DAC units set its width.
+the extracted core in every bench. The cell is 99,657 um² with 11.8 pF of
+extracted wiring capacitance, 2.1 pF of it on pg. The DAC units are folded into
+a block as tall as the column of the other groups and placed beside it, each
+side with its own met3 bus, and met4 straps join vdd, pg and pc across. Gate
+poly leaves the diffusion only as a neck under its contact, because the heads
+of the long unit gates over the well were most of the load on pg.
 The figures below come from `signoff sim` of the core benches on the extracted
 core.
 
