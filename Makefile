@@ -2,9 +2,9 @@ PYTHON := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv gmid loops drift-terms calibrate crossings layout layout-picture test signoff clean FORCE
+.PHONY: all venv gmid loops drift-terms calibrate crossings layout extracted layout-picture test signoff clean FORCE
 
-all: rtl cosim layout
+all: rtl cosim extracted
 
 include rtl/Makefile.inc
 
@@ -28,11 +28,16 @@ drift-terms: venv
 layout: venv
 	$(PYTHON) layout/core.py build/layout/core.gds
 
+# the benches simulate the extraction with parallel fingers merged
+extracted: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/parallel.py build/extracted/core.spice build/extracted/core_merged.spice
+
 # the committed picture, redrawn by hand after a layout change
 layout-picture: layout
 	$(PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png
 
-calibrate: cosim layout
+calibrate: cosim extracted
 	signoff sim signoff/thorncal.toml top --corner tt
 
 CROSSINGS := cold_slow hot_fast_low ss_rc_low ff_rc_high sf fs hot_slow
