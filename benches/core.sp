@@ -4,12 +4,12 @@ core untrimmed current
 .include ../spice/startup.spice
 .include ../spice/currgen.spice
 .include ../spice/core.spice
-.include ../spice/vgen.spice
 
 vdd vdd 0 {vdd}
 xcore vdd vdd 0 pg pc iu core
+* vgen's level, so the core alone is simulated
 viu iu iuv 0
-xvgen vdd 0 iuv vref vgen
+vload iuv 0 0.77
 
 .control
 set num_threads=1
