@@ -58,104 +58,104 @@ pg has settled again.
 
 ## Results
 
-Every figure below comes from the schematic, from one run of
-`signoff run signoff/thorncal.toml` made before the core was drawn. The
-section Layout gives the core's figures on its extracted netlist. The
-corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high)
+Every figure below comes from one clean-clone run of `.ci/run` on commit
+d148594 (`signoff run` on signoff/thorncal.toml and signoff/core.toml). The
+design has not changed since. The core and core_line benches now load the
+core with a fixed 0.77 V in place of vgen, which gave the same figures in a
+`signoff sim` run. The core (start-up and current generator)
+is simulated from its extracted layout in every bench, with Magic's wiring
+capacitance. The other blocks are schematics with estimated wire loads. The
+column "netlist" says which: "extracted core" where the bench holds the core
+alone, "extracted core + schematic" where schematic blocks share the bench.
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high)
 and fast (ff, 1.98 V, 85 C, res and cap low).
 
-| figure | limit | tt | slow | fast |
-|---|---|---|---|---|
-| calibrated error, whole circuit (%) | within ±3 | 0.60 | 0.28 | 0.93 |
-| final trim code | | 86 | 150 | 33 |
-| supply current after calibration (uA) | at most 25 at tt | 13.3 | | |
-| untrimmed current, 20 samples at -20 and 85 C (uA) | 1.4 to 2.6 | 1.80 to 2.03 | 1.54 to 1.76 | 2.17 to 2.42 |
-| box drift of the core current, -20 to 85 C (ppm/C) | at most 250 | 48 | 64 | 44 |
-| box drift of I/Vref (ppm/C) | stretch, at most 500 | 38 | 74 | 66 |
-| line sensitivity, 1.62 to 1.98 V (%/V) | at most 2 | 0.31 | 0.36 | 0.28 |
-| current error 20 us after a 10 us supply ramp (%) | at most 1 | 0.001 | 0.21 | 0.000 |
-| output current after a 10 us supply ramp (uA), own row | 1.4 to 2.6 | 1.92 | 1.65 | 2.30 |
-| output current 20 us after a 1 ms supply ramp, -20 and 85 C (uA) | 1.4 to 2.6 | 1.92 | 1.65 to 1.66 | 2.30 |
-| start-up current once both loops run (nA) | at most 20 | 0.009 | 0.008 | 0.013 |
-| Vref (V) | 0.70 to 0.86 | 0.765 | 0.778 | 0.763 |
-| trim ratio at code 0 | at most 0.6 | 0.575 | 0.575 | 0.575 |
-| trim ratio at code 255 | at least 1.8 | 1.850 | 1.850 | 1.850 |
-| comparator offset, sigma of 30 samples (mV) | at most 3 | 1.93 | 1.73 | 2.08 |
-| capacitance on vramp beyond the MIM (fF) | at most 40 | 24.9 | 19.6 | 26.8 |
-| charge at ramp start and stop (fC) | within ±5.85 | -2.20, 1.19 | -2.28, 0.96 | -2.30, 2.13 |
-| iramp over iout below vref | 0.998 to 1.002 | 0.9993 | 0.9997 | 0.9981 |
-| iramp half with cal_en low (nA) | at most 20 | 0.04 | 0.01 | 0.15 |
+| figure | limit | netlist | tt | slow | fast |
+|---|---|---|---|---|---|
+| calibrated error, whole circuit (%) | within ±3 | extracted core + schematic | +0.06 | +0.21 | -0.32 |
+| calibrated error, 5 mismatch samples (%), own row | within ±3 | extracted core + schematic | -0.88 to +0.40 | -0.59 to +0.46 | -1.21 to -0.04 |
+| final trim code | | extracted core + schematic | 88 | 152 | 35 |
+| supply current after calibration (uA) | at most 25 at tt | extracted core + schematic | 13.56 | | |
+| untrimmed current, 20 samples at -20 and 85 C (uA) | 1.4 to 2.6 | extracted core | 1.82 to 1.95 | 1.58 to 1.71 | 2.16 to 2.30 |
+| box drift of the core current, -20 to 85 C (ppm/C) | at most 250 | extracted core + vgen | 19 | 38 | 43 |
+| the same, worst of 20 mismatch samples (ppm/C) | at most 250 | extracted core + vgen | 68 | 69 | 102 |
+| box drift of I/Vref (ppm/C) | stretch, at most 500 | extracted core + vgen | 19 | 60 | 73 |
+| line sensitivity, 1.62 to 1.98 V (%/V) | at most 2 | extracted core | 0.49 | 0.59 | 0.41 |
+| loop gain of the core's loops, -20 and 85 C (dB) | at most -3 | extracted core | -5.4, -9.1 | -5.7, -9.3 | -5.2, -8.8 |
+| current error 20 us after a 10 us supply ramp (%) | at most 1 | extracted core + schematic | 0.015 | 0.65 | 0.000 |
+| output current after a 10 us supply ramp (uA), own row | 1.4 to 2.6 | extracted core + schematic | 1.88 | 1.64 | 2.22 |
+| output current 20 us after a 1 ms supply ramp, -20 and 85 C (uA) | 1.4 to 2.6 | extracted core + schematic | 1.88, 1.88 | 1.64, 1.64 | 2.23, 2.22 |
+| start-up current once both loops run (nA) | at most 20 | extracted core + schematic | 0.009 | 0.008 | 0.012 |
+| Vref (V) | 0.70 to 0.86 | extracted core + schematic | 0.762 | 0.776 | 0.756 |
+| trim ratio at code 0 | at most 0.6 | extracted core + schematic | 0.575 | 0.575 | 0.575 |
+| trim ratio at code 255 | at least 1.8 | extracted core + schematic | 1.850 | 1.850 | 1.850 |
+| comparator offset, sigma of 30 samples (mV) | at most 3 | schematic | 1.94 | 1.85 | 2.02 |
+| capacitance on vramp beyond the MIM (fF), own row | at most 40 | extracted core + schematic | 35.2 | 34.8 | 35.9 |
+| charge at ramp start and stop (fC), own rows | within ±5.85 | extracted core + schematic | -4.40, 1.64 | -4.60, 2.34 | -4.54, 1.35 |
+| iramp over iout below vref, own rows (fast also at 1.62 V) | 0.998 to 1.002 | extracted core + schematic | 0.99975 | 0.99957 | 0.99989, 0.99984 |
+| vramp left after two cycles of reset (mV), own row | at most 1 | extracted core + schematic | 0.0003 | 0.0003 | 0.0004 |
+| iramp half with cal_en low (nA), own row | at most 20 | extracted core + schematic | 0.04 | 0.01 | 0.15 |
 
-The last four lines are the project's own rows, from the calibrated-error budget.
-The three start-up lines come from `signoff sim` runs of the startup and
-startup_slow benches after the start-up was redrawn to sense against a
-threshold current (doc/design_notes.rst, "Start-up that died on a slow ramp").
-The final codes come from the top bench's own `code` figure in the same run.
-The model, the logic's sign-off benches and the flow are not built yet, and
-stand in `signoff/pending`.
+The own rows come from the calibrated-error budget and the start-up's
+repair. The ramp half holds 1.5 units more than the output half, which
+centres the quantisation and the parasitic on vramp, so the calibrated
+error falls on both sides of zero. The final codes come from the top
+bench's own `code` figure in the same run. The crossings of the ranges
+(slow and cold, fast and hot at low supply, passives against transistors,
+sf and fs) are run by `make -j 5 crossings` outside CI, and their table is in
+doc/design_notes.rst. The model, the logic's sign-off benches and the flow
+are not built yet, and stand in `signoff/pending`.
 
 ## Layout
 
 ![core layout](doc/core_layout.png)
 
-The core (start-up and current generator) is drawn by layout/core.py as one
-flat cell, which `make layout` writes to build/layout/core.gds. Devices stand
-in rows of shared diffusion. Every source, drain and gate contact rises on
-met1 to a met2 track beside its row, and the tracks of a net used in more than
-one place meet on a met3 bus at the left edge, where the ports and the probed
-nets (pa, na, pb, nbd, sb) are labelled. Each NMOS group sits in a p+ ring
-tied to vss and each PMOS group in an n+ ring tied to vdd, with a tap stripe
-in every track band for the latch-up rules. The start-up's pull-up has its own
-well on vsu. The unit's W and L are constants at the top of the script.
+The core is drawn by layout/core.py as one flat cell, which `make layout`
+writes to build/layout/core.gds. `make extracted` runs Magic's extraction
+through `signoff extract` and merges the parallel fingers of each device
+(layout/parallel.py), so that the benches run in minutes. Devices stand in
+rows of shared diffusion. Every source, drain and gate contact rises on met1
+to a met2 track beside its row, and the tracks of a net used in more than one
+place meet on a met3 bus, where the ports and the probed nets (pa, na, pb,
+nbd, sb) are labelled. Each NMOS group sits in a p+ ring tied to vss and each
+PMOS group in an n+ ring tied to vdd, with a tap stripe in every track band
+for the latch-up rules. The start-up's pull-up has its own well on vsu.
 
 | group | arrangement |
 |---|---|
 | loop A | xma1 (4 units) and xma3 between the two halves of xma2 (32) in each of two rows, dummies at the ends |
 | loop B | xmb5 and xmb1 units as 5 1 5 1 5 between dummies, two rows of xmb2 (128) above and two below |
-| resistors | xra as 5 and xrb as 23 straight segments of 31 um, xrb split around xra, a shorted dummy at each end |
+| resistors | xra as 5 and xrb as 23 straight segments of about 31 um, xrb split around xra, a shorted dummy at each end |
 | PMOS mirrors | xpa3 and xpa4, and xpb3 and xpb4, mirrored about a shared vdd with their cascodes outside, xpa5 and xpa6 beside them, dummies at the ends |
-| DAC units | 56 rows of 4 unit pairs and one of a single pair, pg and iu pairs interleaved, the two rows either side of a pgn and iun band drawn alike, dummies at the ends |
+| DAC units | a block four pairs wide beside the other groups, pg and iu pairs alternating, dummies at the ends |
 
 signoff/core.toml checks the drawn core alone (Magic and KLayout DRC, netgen
-LVS, extraction and the core_iu bench), and signoff/thorncal.toml simulates
-the extracted core in every bench. The cell is 99,657 um² with 11.8 pF of
-extracted wiring capacitance, 2.1 pF of it on pg. The DAC units are folded into
-a block as tall as the column of the other groups and placed beside it, each
-side with its own met3 bus, and met4 straps join vdd, pg and pc across. Gate
-poly leaves the diffusion only as a neck under its contact, because the heads
-of the long unit gates over the well were most of the load on pg.
-The figures below come from `signoff sim` of the core benches on the extracted
-core.
-
-| figure | limit | tt | slow | fast |
-|---|---|---|---|---|
-| core current into 0.78 V at -20 C (uA) | | 1.887 | 1.642 | 2.237 |
-| box drift of the core current (ppm/C) | at most 250 | 45.3 | 73.3 | 21.8 |
-| line sensitivity (%/V) | at most 2 | 0.49 | 0.60 | 0.41 |
-| loop gain, worst of -20 and 85 C (dB) | at most -3 | -5.45 | -5.71 | -5.18 |
-| box drift of I/Vref (ppm/C) | stretch, at most 500 | 40.9 | 86.2 | 44.9 |
-
-The extracted current is about 3% lower because the kit's res_high_po model
-gives every instance its own head (about 300 ohm and 0.25 um of body), so the
-segmented xra and xrb are about 3% higher than the single resistors of the
-schematic. The head has no temperature coefficient, which also moves the
-drift.
+LVS, extraction, the core_iu bench and the planted layout fault), and ends
+with SIGNOFF PASS in the run above. The cell is 99,657 um² with 11.8 pF of
+extracted wiring capacitance, about 2.05 pF of it on pg. Its current into
+0.77 V is 1.88, 1.64 and 2.22 uA at tt, slow and fast. The kit's
+res_high_po model gives every segment its own head, so the segmented
+resistors are about 3 % higher than single ones, and xrb was retuned on the
+extracted core.
 
 ## Use
 
-The project needs ngspice 45, Verilator, Icarus Verilog, the sky130A PDK under
-`$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command installed
+The project needs ngspice 45, Verilator, Icarus Verilog, Magic, netgen,
+KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command installed
 on the design machines. `signoff run` prints its verdict on the last line, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make calibrate` | builds the logic for d_cosim and runs one calibration of the whole circuit at the typical corner, printing its figures |
-| `make test` | makes the Python environment, builds the logic, runs pytest and then `signoff run` on every configuration in signoff/ |
+| `make calibrate` | builds the logic for d_cosim and the extracted core, and runs one calibration of the whole circuit at the typical corner, printing its figures |
+| `make test` | makes the Python environment, builds the logic and the extracted core, runs pytest and then `signoff run` on every configuration in signoff/ |
 | `make gmid` | regenerates the gm/ID tables in sizing/ |
 | `make loops` | regenerates the loop table in sizing/ and ranks the loop pairs |
+| `make drift-terms` | ranks each core device's share of the drift spread under mismatch |
+| `make -j 5 crossings` | runs each block's shortest bench once at the crossings of the ranges, outside CI, and writes build/crossings/table.md |
 | `make layout` | draws the core into build/layout/core.gds |
+| `make extracted` | extracts the drawn core and merges its parallel fingers into build/extracted/core_merged.spice, the netlist the benches simulate |
 | `make layout-picture` | redraws doc/core_layout.png from that GDS |
 
 `.ci/run` calls `make test`. The limits come from `signoff/thorncal.limits.toml`,
