@@ -95,7 +95,11 @@ Drift spread under mismatch
    xrb 714 um). Twenty samples now reach 60, 97 and 86 ppm/C at tt, slow and
    fast (``signoff sim signoff/thorncal.toml core_temp``, schematic), and the
    untrimmed current spans 1.59 to 2.39 uA over 120 samples at both
-   temperature ends. xmb1 and xmb5 are still the two largest terms, followed
+   temperature ends. On the drawn core the segment heads of the resistors
+   moved the balance, and xrb was retuned there to 706 um. The clean-clone
+   CI run on commit d148594 gives 19, 38 and 43 ppm/C nominal and 68, 69 and
+   102 ppm/C for the worst of 20 samples at tt, slow and fast (extracted
+   core). xmb1 and xmb5 are still the two largest terms, followed
    by loop A's diode mirror and the output copies.
 
 Diode-side cascodes in triode
@@ -346,9 +350,12 @@ Centring the calibrated error
    error at fast was still +0.93 %. The ramp half's fixed part is now 116
    units plus a half unit made of two units in series, which measured 0.50
    unit (iramp over iout at code 85 went from 1.00003 to 1.00253). The
-   nominal errors are now +0.10, +0.28 and +0.25 % at tt, slow and fast
-   (top bench, schematic). Five mismatch samples a corner spread from −1.45
-   to +0.71 % with a sigma of 0.66 to 0.86 %, most of it from the comparator.
+   nominal errors were then +0.10, +0.28 and +0.25 % at tt, slow and fast
+   (top bench, schematic core). With the regular-vt ramp switches and the
+   drawn core they are +0.06, +0.21 and -0.32 %, and the five mismatch
+   samples a corner span -0.88 to +0.40, -0.59 to +0.46 and -1.21 to
+   -0.04 % (clean-clone CI run on commit d148594). Most of the spread comes
+   from the comparator's offset.
 
 Loop gain of the self-biased loops
    The core_loop bench breaks each loop at the gate of its mirror's output
@@ -494,20 +501,21 @@ bench, extracted core).
 Supply current
 --------------
 
-The top bench reads 13.3 uA at tt after calibration, averaged over 5 us after
-done. The iout half of the DAC conducts all of its 370 units at every code,
-because its unselected bits dump their current, so it draws 3.5 uA at the
-untrimmed 1.9 uA whatever the code. The iramp half and the comparator are off
-after the search. The core's share comes from the operating point of the core
-alone (9.7 uA with iu into 0.77 V).
+The top bench reads 13.56 uA at tt after calibration, averaged over 5 us
+after done (clean-clone CI run on commit d148594, extracted core). The iout
+half of the DAC conducts all of its 370 units at every code, because its
+unselected bits dump their current, so it draws 3.5 uA at the untrimmed
+1.9 uA whatever the code. The iramp half and the comparator are off after the
+search. The core's share comes from an operating point of the core's
+schematic alone with iu into 0.77 V (10.3 uA).
 
 .. list-table::
    :header-rows: 1
 
    * - part
-     - tt, from the schematic
-   * - loops A and B, subtractor, cascode and pc biases, start-up off
-     - 5.4 uA
+     - tt
+   * - loops A and B, subtractor, cascode and pc biases, start-up threshold
+     - 6.0 uA
    * - pg diode, 250 units
      - 2.4 uA
    * - iu into vgen, 200 units
@@ -517,13 +525,24 @@ alone (9.7 uA with iu into 0.77 V).
    * - comparator, iramp half, logic inputs and pin buffers
      - about 0.1 uA
    * - total, top bench
-     - 13.3 uA
+     - 13.56 uA
+
+The loops carry more than in the first design (5.4 uA) because loop B's
+current rose with K, and the start-up's threshold pilot and sink draw about
+0.13 uA.
 
 Run time
 --------
 
-``.ci/run`` on a clean clone with an empty HOME took 3 min 31 s of wall time
-on 8 cores, including the Python environment, the Verilator builds, pytest
-(3 s) and ``signoff run`` (177 s for the spec check). The longest bench is
-top, about 160 s of CPU for each corner's calibration. The comp bench is the
-largest in total, 90 runs of about 7 s each.
+``.ci/run`` on a clean clone with an empty HOME took 21 min 38 s of wall
+time on 8 cores (commit d148594). signoff/core.toml took about 1 min (DRC,
+LVS, extraction, its bench and the layout fault). The spec check of
+signoff/thorncal.toml took 1,185 s, most of it the top bench: each
+calibration of the whole circuit takes about 260 s of CPU at tt on the
+extracted core, and the row cal_error_mismatch adds 15 such runs (5 samples
+at each corner) to the 3 nominal ones, about 65 CPU minutes or 8 to 10
+minutes of wall time. Magic's extraction has about 1,500 fingers, and with
+them a single calibration ran past the bench's 10 minutes, so the benches
+simulate the extraction with the parallel fingers merged into m and mult
+(``make extracted``), which gives the same core figures. The start-up fault
+takes about 30 s, since it reruns startup_slow alone.
