@@ -20,9 +20,14 @@ def control(bench):
 
 def measure(bench, case, tmp_path):
     """Run a bench's own measurements on a stand-in circuit and return its figures."""
-    deck = tmp_path / f"{bench}.sp"
-    deck.write_text(f"{bench} measurement on {case}\n{(CASES / case).read_text()}\n{control(bench)}\n.end\n")
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    return run_deck(f"{bench} measurement on {case}\n{(CASES / case).read_text()}\n{control(bench)}\n.end\n",
+                    tmp_path / f"{bench}.sp")
+
+
+def run_deck(text, deck):
+    """Run a deck in ngspice and return the figures it printed, with its log."""
+    deck.write_text(text)
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=deck.parent, timeout=300)
     figures = {}
     for line in run.stdout.splitlines():
         match = FIGURE.match(line.strip())

@@ -1,36 +1,22 @@
 import importlib.util
 import math
-import re
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from test_bench_measures import BENCHES, CASES, ROOT, assert_refused
+from test_bench_measures import BENCHES, CASES, ROOT, assert_refused, run_deck
 
 spec = importlib.util.spec_from_file_location("core_loop", BENCHES / "core_loop.py")
 core_loop = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(core_loop)
 
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-
 
 def measure(case, tmp_path):
     """Run the core_loop testbench and measurement around stand-in cores."""
     template = (BENCHES / "core_loop.sp").read_text().splitlines(keepends=True)
-    deck = tmp_path / "core_loop.sp"
-    deck.write_text(template[0] + (CASES / case).read_text() + "".join(template[1:]))
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
-    figures = {}
-    for line in run.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures, run.stdout + run.stderr
+    return run_deck(template[0] + (CASES / case).read_text() + "".join(template[1:]), tmp_path / "core_loop.sp")
 
 
 def pole_db(gain, pole, frequency=1.0):
