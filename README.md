@@ -59,10 +59,7 @@ pg has settled again.
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` on commit
-d148594 (`signoff run` on signoff/thorncal.toml and signoff/core.toml). The
-design has not changed since. The core and core_line benches now load the
-core with a fixed 0.77 V in place of vgen, which gave the same figures in a
-`signoff sim` run. The core (start-up and current generator)
+ac8a3a4 (`signoff run` on signoff/thorncal.toml and signoff/core.toml). The core (start-up and current generator)
 is simulated from its extracted layout in every bench, with Magic's wiring
 capacitance. The other blocks are schematics with estimated wire loads. The
 column "netlist" says which: "extracted core" where the bench holds the core
