@@ -130,8 +130,7 @@ Start-up that died on a slow ramp
    diodes that need only picoamps, so st fell before either loop conducted.
    The 10 us ramp hid it because st injected before the leakage had charged
    the node. The sense now compares currents: the series pair (half of loop
-   A, twice loop B, 92 to 400 nA at lock over the corners and crossings,
-   worst ff, 1.98 V, -20 C, res high) works against an nfet sink mirrored
+   A, twice loop B) works against an nfet sink mirrored
    from a pilot of five long pfets with their gates at vss (60 to 185 nA
    from vdd, the sink 8 to 32 nA). While st is high a second sink doubles
    the threshold, so the injection holds until the pair carries 17 to 63 nA
@@ -147,7 +146,12 @@ Start-up that died on a slow ramp
    0.21 % (0.23 % before). The startup benches now carry the comparator's
    bias units on pg and pc and the 150 fF wire on pc, and the startup bench
    prints its final current (own row startup_current) and overshoot, so a
-   dead core no longer passes.
+   dead core no longer passes. These margins were taken on the first loop
+   sizes. With loop B resized for matching, the pair carries 140 to 480 nA
+   at lock over tt, ss, ff, sf and fs, 1.62 and 1.98 V, -20 and 85 C and
+   both passive corners, least at ff and -20 C with R high, and the sink is
+   at most 0.23 of it (operating points of the core's schematic with copies
+   of the pair and the sink held at 0.9 V).
 
 Trim DAC, ramp and voltage generator
 ------------------------------------

@@ -1,8 +1,8 @@
 .subckt startup vdd vsu vss sense_a sense_b inj_a inj_b inj_out inj_bias
 * loop sense: copies of both loops in series pull on up against a threshold sink, so on rises only when both loops conduct
-* at lock the series pair can carry 92 to 400 nA (worst ff, 1.98 V, -20 C, res high), and a dead loop leaves it at its leakage
-xsa sa_mid sense_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half copy of loop a (xpa3), 0.53 to 0.91 uA
-xsb on sense_b sa_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ double copy of loop b (xpb3) in series, down to 0.13 uA at -20 C
+* at lock the series pair can carry 140 to 480 nA (least at ff and -20 C, res high), and a dead loop leaves it at its leakage
+xsa sa_mid sense_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half copy of loop a (xpa3)
+xsb on sense_b sa_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ double copy of loop b (xpb3) in series, the weaker of the two at -20 C
 
 * threshold current that a leaking sense pfet cannot supply: the pair leaks below 2 nA at 85 C with its gates 0.1 V below vdd
 * it is mirrored from a pilot of five long pfets with their gates at vss, 60 to 185 nA from vdd
@@ -12,7 +12,7 @@ xthp3 thm3 vss thm2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd
 xthp4 thm4 vss thm3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xthp1
 xthp5 thd vss thm4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xthp1
 xthd thd thd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pilot diode
-xths on thd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ threshold sink, 8 to 32 nA, at most 0.34 of the sense pair at lock; l=16, since at l=20 and w=0.42 the ss model fails at zero bias
+xths on thd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ threshold sink, 8 to 32 nA, at most 0.23 of the sense pair at lock; l=16, since at l=20 and w=0.42 the ss model fails at zero bias
 xthh onh thd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xths, doubles the threshold while st is high
 xthw on st onh vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch: once st falls the threshold halves, so on does not chatter
 

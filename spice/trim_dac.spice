@@ -202,7 +202,7 @@ xrd7 vss ramp_dump_b7 ramp_cascode7 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad
 
 * wire estimates
 * the units fill the array and every cascode and switch sits in one row along its edge, beside the ramp
-* pg and pc along the array are counted in currgen and at the top level
+* pg and pc along the array are counted at the top level
 cwrpc ramp_pc vss 60f $ ramp_pc runs along the ramp half's cascodes
 cwen en vss 30f $ en runs along the switch row
 cwenb enb vss 30f $ enb runs along the switch row
