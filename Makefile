@@ -52,8 +52,7 @@ crossings: venv cosim
 build/crossings/%/sim.rc: FORCE
 	@set -- $(subst /, ,$*); rm -rf $(@D); mkdir -p $(@D); echo "$$1 at $$2"; \
 	signoff sim benches/crossings.toml $$1 --corner $$2 --samples 0 -j 1 --out $(@D)/sim > $(@D)/sim.log 2>&1; \
-	echo $$? > $@; grep -v '^Not a sign-off' $(@D)/sim.log; \
-	cp -r $(@D)/sim/spec/$$1 $(@D)/runs 2>/dev/null; cp $(@D)/sim/spec/table.md $(@D)/ 2>/dev/null; true
+	echo $$? > $@; grep -v '^Not a sign-off' $(@D)/sim.log; true
 
 FORCE:
 

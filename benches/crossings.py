@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Table of the block benches at the crossings of the specification's ranges.
 
-Reads the run folders that make crossings copies into build/crossings/BENCH/CORNER and
+Reads the run folders that make crossings leaves in build/crossings/BENCH/CORNER and
 writes build/crossings/table.md. A run with no log, an ngspice error or no figure shows as
 failed, and a row that signoff reported unmet is listed under the table.
 """
@@ -45,7 +45,8 @@ def run(folder):
     if not folder.is_dir():
         return {}, "not run", []
     code = (folder / "sim.rc").read_text().strip() if (folder / "sim.rc").exists() else "?"
-    logs = sorted(folder.glob("runs/**/run.log")) + sorted(folder.glob("runs/**/command.log"))
+    runs = folder / "sim" / "spec"
+    logs = sorted(runs.glob("*/**/run.log")) + sorted(runs.glob("*/**/command.log"))
     found = {}
     errors = []
     for log in logs:
@@ -54,8 +55,8 @@ def run(folder):
         errors += [line.strip() for line in log.read_text(errors="replace").splitlines()
                    if line.strip().lower().startswith("error")]
     status = []
-    if (folder / "table.md").exists():
-        status = rows(folder / "table.md")
+    if (runs / "table.md").exists():
+        status = rows(runs / "table.md")
     if not logs:
         failure = "no run log"
     elif errors:

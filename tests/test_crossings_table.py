@@ -8,7 +8,7 @@ spec.loader.exec_module(crossings)
 
 
 def folder(tmp_path, log, code="0"):
-    runs = tmp_path / "runs" / "corner"
+    runs = tmp_path / "sim" / "spec" / "bench" / "corner"
     runs.mkdir(parents=True)
     if log is not None:
         (runs / "run.log").write_text(log)
@@ -24,7 +24,7 @@ def test_figures_read(tmp_path):
 
 def test_every_run_kept(tmp_path):
     for temp, gain in (("temp_-20", "-5.7"), ("temp_85", "-9.3")):
-        runs = tmp_path / "runs" / temp
+        runs = tmp_path / "sim" / "spec" / "bench" / temp
         runs.mkdir(parents=True)
         (runs / "command.log").write_text(f"loop_gain_db = {gain}\n")
     (tmp_path / "sim.rc").write_text("0\n")
