@@ -103,7 +103,8 @@ def responses(corner, folder):
     spinit = Path(kit.PDK_ROOT) / "sky130A/libs.tech/ngspice/spinit"
     Path(folder, ".spiceinit").write_text(spinit.read_text())
     run = subprocess.run(["ngspice", "-b", "terms.sp"], cwd=folder, capture_output=True, text=True)
-    if run.returncode or "rror" in run.stdout + run.stderr:
+    errors = [line for line in (run.stdout + run.stderr).splitlines() if line.lower().startswith("error")]
+    if run.returncode or errors:
         raise SystemExit(f"ngspice failed at {corner}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
     nominal = np.loadtxt(Path(folder, "nominal"))[:, 1]
     steps = np.array([np.loadtxt(Path(folder, name))[:, 1] - nominal for name, _ in devices])
