@@ -97,7 +97,7 @@ Drift spread under mismatch
    untrimmed current spans 1.59 to 2.39 uA over 120 samples at both
    temperature ends. On the drawn core the segment heads of the resistors
    moved the balance, and xrb was retuned there to 706 um. The clean-clone
-   CI run on commit ac8a3a4 gives 19, 38 and 43 ppm/C nominal and 68, 69 and
+   CI run on commit b96e53c gives 19, 38 and 43 ppm/C nominal and 68, 69 and
    102 ppm/C for the worst of 20 samples at tt, slow and fast (extracted
    core). xmb1 and xmb5 are still the two largest terms, followed
    by loop A's diode mirror and the output copies.
@@ -358,7 +358,7 @@ Centring the calibrated error
    (top bench, schematic core). With the regular-vt ramp switches and the
    drawn core they are +0.06, +0.21 and -0.32 %, and the five mismatch
    samples a corner span -0.88 to +0.40, -0.59 to +0.46 and -1.21 to
-   -0.04 % (clean-clone CI run on commit ac8a3a4). Most of the spread comes
+   -0.04 % (clean-clone CI run on commit b96e53c). Most of the spread comes
    from the comparator's offset.
 
 Loop gain of the self-biased loops
@@ -506,7 +506,7 @@ Supply current
 --------------
 
 The top bench reads 13.56 uA at tt after calibration, averaged over 5 us
-after done (clean-clone CI run on commit ac8a3a4, extracted core). The iout
+after done (clean-clone CI run on commit b96e53c, extracted core). The iout
 half of the DAC conducts all of its 370 units at every code, because its
 unselected bits dump their current, so it draws 3.5 uA at the untrimmed
 1.9 uA whatever the code. The iramp half and the comparator are off after the
@@ -538,8 +538,8 @@ current rose with K, and the start-up's threshold pilot and sink draw about
 Run time
 --------
 
-``.ci/run`` on a clean clone with an empty HOME took 17 min 47 s of wall
-time on 8 cores (commit ac8a3a4). signoff/core.toml took about 1 min (DRC,
+``.ci/run`` on a clean clone with an empty HOME took 17 min 55 s of wall
+time on 8 cores (commit b96e53c). signoff/core.toml took about 1 min (DRC,
 LVS, extraction, its bench and the layout fault). The spec check of
 signoff/thorncal.toml took 959 s, most of it the top bench: each
 calibration of the whole circuit takes about 260 s of CPU at tt on the

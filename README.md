@@ -59,7 +59,7 @@ pg has settled again.
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` on commit
-ac8a3a4 (`signoff run` on signoff/thorncal.toml and signoff/core.toml). The core (start-up and current generator)
+b96e53c (`signoff run` on signoff/thorncal.toml and signoff/core.toml). The core (start-up and current generator)
 is simulated from its extracted layout in every bench, with Magic's wiring
 capacitance. The other blocks are schematics with estimated wire loads. The
 column "netlist" says which: "extracted core" where the bench holds the core
