@@ -62,8 +62,9 @@ Every figure below comes from one clean-clone run of `.ci/run` on commit
 b96e53c (`signoff run` on signoff/thorncal.toml and signoff/core.toml). The
 core (start-up and current generator) is simulated from its extracted layout
 in every bench, with Magic's wiring capacitance. The other blocks are
-schematics with estimated wire loads. The column "netlist" says which: "extracted core" where the bench holds the core
-alone, "extracted core + schematic" where schematic blocks share the bench.
+schematics with estimated wire loads. The column "netlist" says which:
+"extracted core" where the bench holds the core alone, "extracted core +
+schematic" where schematic blocks share the bench.
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high)
 and fast (ff, 1.98 V, 85 C, res and cap low).
 
