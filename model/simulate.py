@@ -1,0 +1,77 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+ERROR = re.compile(r"^\s*error\b", re.I)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def deck_text(deck, header, netlists, params=None):
+    """A deck of the project with the corner's header and cells in place of its own .lib and .include lines."""
+    lines = Path(deck).read_text().splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith((".lib", ".include"))]
+    top = [lines[0], f".include {header}"] + [f".include {netlist}" for netlist in netlists]
+    for name, value in (params or {}).items():
+        top.append(f".param {name}={value}")
+    return "\n".join(top + body) + "\n"
+
+
+def figures(log):
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"unparsed figure: {line.strip()}")
+    return found
+
+
+def run(deck, folder, header, netlists, params=None, expect=()):
+    """Run one deck in its own folder and return its figures; any error or missing figure raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = Path(deck).stem
+    (folder / f"{name}.sp").write_text(deck_text(deck, header, netlists, params))
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/spinit", folder / ".spiceinit")
+    env = dict(os.environ, ROOT=str(ROOT))
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, env=env)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line.strip() for line in log.splitlines() if ERROR.match(line)]
+    if done.returncode or errors:
+        raise SimulationError(f"{name}: ngspice exit {done.returncode}; {'; '.join(errors[:3]) or 'no error line'}")
+    found = figures(log)
+    missing = [figure for figure in expect if figure not in found]
+    if missing:
+        raise SimulationError(f"{name}: no {', '.join(missing)} in its output")
+    return found
+
+
+def environment():
+    """Header, netlist and run folder of a signoff command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not set: {' '.join(missing)}")
+    return [os.environ[name] for name in names]
+
+
+if __name__ == "__main__":
+    # one deck as a command bench: python3 model/simulate.py DECK [NAME=VALUE ...]
+    try:
+        header, netlist, folder = environment()
+        params = dict(arg.split("=", 1) for arg in sys.argv[2:])
+        for key, value in run(sys.argv[1], folder, header, [netlist], params).items():
+            print(f"{key} = {value:.6g}")
+    except SimulationError as error:
+        sys.exit(f"Error: {error}")
