@@ -1,8 +1,10 @@
 PYTHON := .venv/bin/python
+# the klayout module is in the EDA tools' own interpreter
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv gmid loops drift-terms calibrate crossings layout extracted layout-picture test signoff clean FORCE
+.PHONY: all venv gmid loops drift-terms calibrate crossings layout extracted layout-picture flow flow-picture test signoff clean FORCE
 
 all: rtl cosim extracted
 
@@ -36,6 +38,16 @@ extracted: layout
 # the committed picture, redrawn by hand after a layout change
 layout-picture: layout
 	$(PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png
+
+FLOW_GDS := build/flow/results/sky130hd/thorncal_cal/base/6_final.gds
+
+# the calibration logic through the stock OpenROAD flow, output under build/flow
+flow:
+	bash flow/run_flow.sh
+
+# the committed picture, redrawn after a change of the flow or the logic
+flow-picture: flow
+	$(PYTHON_EXE) flow/plot.py $(FLOW_GDS) doc/logic_routed.png
 
 calibrate: cosim extracted
 	signoff sim signoff/thorncal.toml top --corner tt
