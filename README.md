@@ -101,8 +101,9 @@ error falls on both sides of zero. The final codes come from the top
 bench's own `code` figure in the same run. The crossings of the ranges
 (slow and cold, fast and hot at low supply, passives against transistors,
 sf and fs) are run by `make -j 5 crossings` outside CI, and their table is in
-doc/design_notes.rst. The model, the logic's sign-off benches and the flow
-are not built yet, and stand in `signoff/pending`.
+doc/design_notes.rst. The model and the logic's sign-off benches are not
+built yet, and stand in `signoff/pending`. The logic's flow is described in
+flow/README.rst.
 
 ## Layout
 
@@ -139,7 +140,7 @@ extracted core.
 ## Use
 
 The project needs ngspice 45, Verilator, Icarus Verilog, Magic, netgen,
-KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command installed
+KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command installed
 on the design machines. `signoff run` prints its verdict on the last line, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`.
@@ -155,6 +156,8 @@ failed stands in `signoff/pending`.
 | `make layout` | draws the core into build/layout/core.gds |
 | `make extracted` | extracts the drawn core and merges its parallel fingers into build/extracted/core_merged.spice, the netlist the benches simulate |
 | `make layout-picture` | redraws doc/core_layout.png from that GDS |
+| `make flow` | takes the calibration logic through OpenROAD-flow-scripts into build/flow and prints its slacks and routing violations |
+| `make flow-picture` | runs the flow and redraws doc/logic_routed.png from its GDS |
 
 `.ci/run` calls `make test`. The limits come from `signoff/thorncal.limits.toml`,
 a locked copy that the project never edits. Rows that are not met yet, and
