@@ -66,6 +66,21 @@ build/crossings/%/sim.rc: FORCE
 	signoff sim benches/crossings.toml $$1 --corner $$2 --samples 0 -j 1 --out $(@D)/sim > $(@D)/sim.log 2>&1; \
 	echo $$? > $@; grep -v '^Not a sign-off' $(@D)/sim.log; true
 
+# the model's long records outside CI, one run a bench and corner (make -j 4 records)
+RECORD_RUNS := $(foreach corner,tt slow fast,build/records/model_linearity/$(corner)/sim.rc build/records/model_temperature/$(corner)/sim.rc) \
+  build/records/model_yield_long/slow/sim.rc
+RECORD_ARGS_model_temperature := --at temp=-20,27,85
+RECORD_ARGS_model_yield_long := --at temp=-20,85 --samples 2
+
+records: venv cosim extracted
+	$(MAKE) $(RECORD_RUNS)
+	cat $(RECORD_RUNS:%.rc=%.log) | grep -v '^Not a sign-off' > build/records/summary.txt
+
+build/records/%/sim.rc: FORCE
+	@set -- $(subst /, ,$*); rm -rf $(@D); mkdir -p $(@D); echo "$$1 at $$2"; \
+	signoff sim benches/records.toml $$1 --corner $$2 -j 1 $(RECORD_ARGS_$(firstword $(subst /, ,$*))) --out $(@D)/sim > $(@D)/sim.log 2>&1; \
+	echo $$? > $@; grep -v '^Not a sign-off' $(@D)/sim.log; true
+
 FORCE:
 
 test: venv all

@@ -14,13 +14,17 @@ class SimulationError(Exception):
     pass
 
 
-def deck_text(deck, header, netlists, params=None):
+def deck_text(deck, header, netlists, params=None, extra=()):
     """A deck of the project with the corner's header and cells in place of its own .lib and .include lines."""
     lines = Path(deck).read_text().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith((".lib", ".include"))]
-    top = [lines[0], f".include {header}"] + [f".include {netlist}" for netlist in netlists]
+    top = [lines[0], f".include {header}"]
+    # inlined, since a d_cosim model names its library under $ROOT
+    for netlist in netlists:
+        top += Path(netlist).read_text().replace("$ROOT", str(ROOT)).splitlines()
     for name, value in (params or {}).items():
         top.append(f".param {name}={value}")
+    top += list(extra)
     return "\n".join(top + body) + "\n"
 
 
@@ -36,12 +40,12 @@ def figures(log):
     return found
 
 
-def run(deck, folder, header, netlists, params=None, expect=()):
+def run(deck, folder, header, netlists, params=None, expect=(), extra=()):
     """Run one deck in its own folder and return its figures; any error or missing figure raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     name = Path(deck).stem
-    (folder / f"{name}.sp").write_text(deck_text(deck, header, netlists, params))
+    (folder / f"{name}.sp").write_text(deck_text(deck, header, netlists, params, extra))
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/spinit", folder / ".spiceinit")
     env = dict(os.environ, ROOT=str(ROOT))
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, env=env)

@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import characterise
+import simulate
+import thorncal_model as model
+
+LONG_DRAWS = 100000
+
+
+def linearity(folder, header, netlist):
+    """Every code of both halves against the model's sum of the bits measured alone."""
+    figures = simulate.run(characterise.DECKS / "dac_linearity.sp", Path(folder) / "linearity", header, [netlist])
+    steps = characterise.dac_steps(simulate.run(characterise.DECKS / "dac.sp", Path(folder) / "dac",
+                                                header, [netlist]))
+    codes = np.arange(256)
+    result = {}
+    for half in ("iout", "iramp"):
+        current = np.array([characterise.value(figures, f"{half}_{code}") for code in codes])
+        lsb = (current[-1] - current[0]) / 255
+        dnl = np.diff(current) / lsb - 1
+        inl = (current - current[0]) / lsb - codes
+        result[f"{half}_dnl_max_lsb"] = np.max(np.abs(dnl))
+        result[f"{half}_inl_max_lsb"] = np.max(np.abs(inl))
+        result[f"{half}_monotonic"] = int(np.all(np.diff(current) > 0))
+    summed = steps.iout(codes)
+    out = np.array([characterise.value(figures, f"iout_{code}") for code in codes])
+    result["superposition_lsb"] = np.max(np.abs(summed - out)) / (steps.bits_out[0])
+    return result
+
+
+def temperature(folder, header, netlist):
+    """Error against temperature once the crystal stops, after a calibration at this run's temperature."""
+    blocks = characterise.run_blocks(folder, header, netlist)
+    corner = characterise.corner(blocks["dac"], blocks["ramp"], blocks["comp"], blocks["noise"])
+    tables = characterise.drift_tables(blocks["dac"])
+    code = model.calibrate(corner)
+    cal_error = model.error(corner, code)
+    cal_temp = float(os.environ["SIGNOFF_TEMP"])
+    drift = model.error_against_temperature(tables["temp_c"], tables["iout_temp"], tables["vref_temp"],
+                                            cal_temp, cal_error)
+    return {"cal_temp_c": cal_temp, "code": code, "cal_error_pct": 100 * cal_error,
+            "error_min_pct": 100 * drift.min(), "error_max_pct": 100 * drift.max(),
+            "error_worst_pct": 100 * np.max(np.abs(drift)),
+            "error_cold_pct": 100 * drift[0], "error_hot_pct": 100 * drift[-1]}
+
+
+def long_yield(folder, header, netlist):
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if not seed.isdigit():
+        raise characterise.ModelInputError("no SIGNOFF_SEED, so this run has no mismatch to draw from")
+    nominal = characterise.nominal_header(header, folder)
+    blocks = characterise.run_blocks(Path(folder) / "nominal", nominal, netlist)
+    corner = characterise.corner(blocks["dac"], blocks["ramp"], blocks["comp"], blocks["noise"])
+    code = model.calibrate(corner)
+    offsets = characterise.run_offsets(folder, header, netlist)
+    mismatch, ratio = characterise.mismatch(characterise.run_mismatch(folder, header, netlist, code),
+                                            code, characterise.offset_sigma(offsets))
+    errors, codes = model.yield_run(corner, mismatch, np.random.default_rng(int(seed)), LONG_DRAWS)
+    np.save(Path(folder) / "errors.npy", errors)
+    return {"yield_pct": 100 * np.mean(np.abs(errors) <= model.ERROR_LIMIT),
+            "error_p99_pct": 100 * np.percentile(np.abs(errors), 99),
+            "error_p9999_pct": 100 * np.percentile(np.abs(errors), 99.99),
+            "error_worst_pct": 100 * np.max(np.abs(errors)),
+            "error_sigma_pct": 100 * np.std(errors), "draws": LONG_DRAWS}
+
+
+RECORDS = {"linearity": linearity, "temperature": temperature, "yield": long_yield}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("record", choices=RECORDS)
+    args = parser.parse_args()
+    try:
+        header, netlist, folder = simulate.environment()
+        figures = RECORDS[args.record](folder, header, netlist)
+    except (simulate.SimulationError, characterise.ModelInputError) as error:
+        sys.exit(f"Error: {error}")
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}")
+
+
+if __name__ == "__main__":
+    main()
