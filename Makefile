@@ -68,13 +68,19 @@ build/crossings/%/sim.rc: FORCE
 
 # the model's long records outside CI, one run a bench and corner (make -j 4 records)
 RECORD_RUNS := $(foreach corner,tt slow fast,build/records/model_linearity/$(corner)/sim.rc build/records/model_temperature/$(corner)/sim.rc) \
-  build/records/model_yield_long/slow/sim.rc
+  build/records/model_yield_long/slow/sim.rc build/records/datasheet_search/tt/sim.rc \
+  build/records/model_linearity_mismatch/tt/sim.rc
 RECORD_ARGS_model_temperature := --at temp=-20,27,85
 RECORD_ARGS_model_yield_long := --at temp=-20,85 --samples 2
+RECORD_ARGS_model_linearity_mismatch := --samples 3
 
 records: venv cosim extracted
 	$(MAKE) $(RECORD_RUNS)
 	cat $(RECORD_RUNS:%.rc=%.log) | grep -v '^Not a sign-off' > build/records/summary.txt
+
+# the datasheet's plots from the records
+datasheet: records
+	$(PYTHON) doc/datasheet_plots.py build/records doc
 
 build/records/%/sim.rc: FORCE
 	@set -- $(subst /, ,$*); rm -rf $(@D); mkdir -p $(@D); echo "$$1 at $$2"; \

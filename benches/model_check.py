@@ -14,6 +14,7 @@ def main():
         header, netlist, folder = simulate.environment()
         blocks = characterise.run_blocks(folder, header, netlist)
         corner = characterise.corner(blocks["dac"], blocks["ramp"], blocks["comp"], blocks["noise"])
+        tables = characterise.run_drift(folder, header, netlist)
         top = characterise.run_top(folder, header, netlist)
     except (simulate.SimulationError, characterise.ModelInputError) as error:
         sys.exit(f"Error: {error}")
@@ -34,6 +35,9 @@ def main():
         "current_ratio": corner.ramp.current_ratio,
         "offset_mv": corner.comparator.offset * 1e3,
         "noise_uv": corner.comparator.noise * 1e6,
+        "drift_ppm_c": model.box_drift(tables["temp_c"], tables["iout_temp"]),
+        "ratio_drift_ppm_c": model.box_drift(tables["temp_c"], tables["iout_temp"] / tables["vref_temp"]),
+        "line_pct_v": model.line_sensitivity(tables["vdd_v"], tables["iout_vdd"]),
     }
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")

@@ -41,7 +41,7 @@ def temperature(folder, header, netlist):
     """Error against temperature once the crystal stops, after a calibration at this run's temperature."""
     blocks = characterise.run_blocks(folder, header, netlist)
     corner = characterise.corner(blocks["dac"], blocks["ramp"], blocks["comp"], blocks["noise"])
-    tables = characterise.drift_tables(blocks["dac"])
+    tables = characterise.run_drift(folder, header, netlist)
     code = model.calibrate(corner)
     cal_error = model.error(corner, code)
     cal_temp = float(os.environ["SIGNOFF_TEMP"])
@@ -73,7 +73,25 @@ def long_yield(folder, header, netlist):
             "error_sigma_pct": 100 * np.std(errors), "draws": LONG_DRAWS}
 
 
-RECORDS = {"linearity": linearity, "temperature": temperature, "yield": long_yield}
+def search_trace(folder, header, netlist):
+    """One calibration of the whole circuit with vramp, vref and the code written out for the datasheet."""
+    folder = Path(folder) / "search"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = (characterise.BENCHES / "top.sp").read_text()
+    traced = ["v(xdut.vramp)", "v(vref)", "v(xdut.comp_clk)", "v(done)"] + [f"v(xdut.d{bit})" for bit in range(8)]
+    deck = deck.replace("\ntran 5n 88u\n", f"\ntran 5n 88u\nwrdata search.txt {' '.join(traced)}\n")
+    deck = deck.replace("\nsave ", f"\nsave {' '.join(traced)} ", 1)
+    if "wrdata search.txt" not in deck:
+        raise characterise.ModelInputError("the top bench has no 'tran 5n 88u' line to trace")
+    (folder / "top_traced.sp").write_text(deck)
+    figures = simulate.run(folder / "top_traced.sp", folder, header, [netlist, characterise.TOP_LEVEL],
+                           expect=["code", "cal_error_pct"])
+    if not (folder / "search.txt").is_file():
+        raise characterise.ModelInputError("the traced run wrote no search.txt")
+    return {"code": figures["code"], "cal_error_pct": figures["cal_error_pct"]}
+
+
+RECORDS = {"linearity": linearity, "temperature": temperature, "yield": long_yield, "search": search_trace}
 
 
 def main():

@@ -102,6 +102,10 @@ def run_blocks(folder, header, netlist, noise=True):
     return runs
 
 
+def run_drift(folder, header, netlist):
+    return drift_tables(simulate.run(DECKS / "drift.sp", Path(folder) / "drift", header, [netlist]))
+
+
 def run_top(folder, header, netlist):
     return simulate.run(BENCHES / "top.sp", Path(folder) / "top", header, [netlist, TOP_LEVEL],
                         expect=["code", "cal_error_pct"])

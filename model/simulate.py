@@ -8,16 +8,40 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 ERROR = re.compile(r"^\s*error\b", re.I)
+PARAM = re.compile(r"^\.param\s+(.*)$", re.I)
+ASSIGNED = re.compile(r"(\w+)\s*=(?!=)")
 
 
 class SimulationError(Exception):
     pass
 
 
+def assigned(line):
+    """Names that a .param line sets, in lower case; none for any other line."""
+    match = PARAM.match(line.strip())
+    return {name.lower() for name in ASSIGNED.findall(match.group(1))} if match else set()
+
+
 def deck_text(deck, header, netlists, params=None, extra=()):
     """A deck of the project with the corner's header and cells in place of its own .lib and .include lines."""
     lines = Path(deck).read_text().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith((".lib", ".include"))]
+
+    # ngspice keeps the last .param of a name, so the deck's own defaults (vdd=1.8) would undo the corner's
+    if not Path(header).is_file():
+        raise SimulationError(f"no corner header {header}")
+    given = {name.lower() for name in params or {}}
+    for line in Path(header).read_text().splitlines():
+        given |= assigned(line)
+    kept = []
+    for line in body:
+        names = assigned(line)
+        if names and names <= given:
+            continue
+        if names & given:
+            raise SimulationError(f"{Path(deck).name}: a .param line sets the corner's names with others: {line.strip()}")
+        kept.append(line)
+    body = kept
     top = [lines[0], f".include {header}"]
     # inlined, since a d_cosim model names its library under $ROOT
     for netlist in netlists:

@@ -180,3 +180,15 @@ def error_against_temperature(temps, current, vref, cal_temp, cal_error=0.0):
     ratio = np.asarray(current) / np.asarray(vref)
     at_cal = np.interp(cal_temp, temps, ratio)
     return (1 + cal_error) * ratio / at_cal - 1
+
+
+def box_drift(temps, values):
+    """Box drift over the temperature range, ppm/C."""
+    values = np.asarray(values)
+    return (values.max() - values.min()) / values.mean() / (temps[-1] - temps[0]) * 1e6
+
+
+def line_sensitivity(supplies, values, nominal=1.8):
+    """Spread over the supply range against the value at the nominal supply, %/V."""
+    values = np.asarray(values)
+    return (values.max() - values.min()) / np.interp(nominal, supplies, values) / (supplies[-1] - supplies[0]) * 100

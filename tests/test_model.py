@@ -225,3 +225,10 @@ def test_drawn_sigmas_match_the_hand_answers():
     assert np.std(out) / np.mean(out) == pytest.approx(np.hypot(unit_part, 0.025), rel=0.03)
     assert np.std(offset) == pytest.approx(2e-3, rel=0.03)
     assert np.mean(offset) == pytest.approx(0.0, abs=5e-5)
+
+
+def test_box_drift_and_line_by_hand():
+    temps = np.array([-20.0, 27.0, 85.0])
+    assert model.box_drift(temps, [1.0, 1.01, 0.99]) == pytest.approx(0.02 / 1.0 / 105 * 1e6)
+    supplies = np.array([1.62, 1.8, 1.98])
+    assert model.line_sensitivity(supplies, [0.99, 1.0, 1.01]) == pytest.approx(0.02 / 1.0 / 0.36 * 100)

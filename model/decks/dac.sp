@@ -1,4 +1,4 @@
-dac steps, vref, and the current against temperature and supply
+dac steps and vref
 .param vdd=1.8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/startup.spice
@@ -64,37 +64,5 @@ alterparam code = 255
 reset
 op
 echo "iout_full = $&i(viout)"
-
-* current and vref against temperature at the wait code, for the drift records
-alterparam code = 85
-reset
-dc temp -20 85 5
-let current = i(viout)
-let level = v(vref)
-let index = 0
-while index < length(current)
-  let temp = -20 + 5*index
-  echo "temp_c_$&index = $&temp"
-  let value = current[index]
-  echo "iout_temp_$&index = $&value"
-  let value = level[index]
-  echo "vref_temp_$&index = $&value"
-  let index = index + 1
-end
-
-* current and vref against supply
-dc vsupply 1.62 1.98 0.04
-let current = i(viout)
-let level = v(vref)
-let index = 0
-while index < length(current)
-  let supply = 1.62 + 0.04*index
-  echo "vdd_v_$&index = $&supply"
-  let value = current[index]
-  echo "iout_vdd_$&index = $&value"
-  let value = level[index]
-  echo "vref_vdd_$&index = $&value"
-  let index = index + 1
-end
 .endc
 .end
