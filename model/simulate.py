@@ -8,16 +8,40 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 ERROR = re.compile(r"^\s*error\b", re.I)
+PARAM = re.compile(r"^\.param\s+(.*)$", re.I)
+ASSIGNED = re.compile(r"(\w+)\s*=(?!=)")
 
 
 class SimulationError(Exception):
     pass
 
 
+def assigned(line):
+    """Names that a .param line sets, lower case; none for any other line."""
+    match = PARAM.match(line.strip())
+    return {name.lower() for name in ASSIGNED.findall(match.group(1))} if match else set()
+
+
 def deck_text(deck, header, netlists, params=None):
     """A deck of the project with the corner's header and cells in place of its own .lib and .include lines."""
     lines = Path(deck).read_text().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith((".lib", ".include"))]
+
+    # ngspice keeps the last .param of a name, so the deck's own defaults (vdd=1.8) would undo the corner
+    if not Path(header).is_file():
+        raise SimulationError(f"no corner header {header}")
+    given = {name.lower() for name in params or {}}
+    for line in Path(header).read_text().splitlines():
+        given |= assigned(line)
+    kept = []
+    for line in body:
+        names = assigned(line)
+        if names and names <= given:
+            continue
+        if names & given:
+            raise SimulationError(f"{Path(deck).name}: split this .param line, some of it is set by the corner: {line.strip()}")
+        kept.append(line)
+    body = kept
     top = [lines[0], f".include {header}"] + [f".include {netlist}" for netlist in netlists]
     for name, value in (params or {}).items():
         top.append(f".param {name}={value}")
@@ -47,9 +71,14 @@ def run(deck, folder, header, netlists, params=None, expect=()):
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, env=env)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    return verdict(name, log, done.returncode, expect)
+
+
+def verdict(name, log, returncode=0, expect=()):
+    """The figures of a finished run; an error line, a non-zero exit or a missing figure raises."""
     errors = [line.strip() for line in log.splitlines() if ERROR.match(line)]
-    if done.returncode or errors:
-        raise SimulationError(f"{name}: ngspice exit {done.returncode}; {'; '.join(errors[:3]) or 'no error line'}")
+    if returncode or errors:
+        raise SimulationError(f"{name}: ngspice exit {returncode}; {'; '.join(errors[:3]) or 'no error line'}")
     found = figures(log)
     missing = [figure for figure in expect if figure not in found]
     if missing:
