@@ -46,17 +46,13 @@ vinp7 drive7 0 0.78
 xunit7 vdd pg pc ref drive7 clk en out7 unit
 vinp8 drive8 0 0.78
 xunit8 vdd pg pc ref drive8 clk en out8 unit
-vinp9 drive9 0 0.78
-xunit9 vdd pg pc ref drive9 clk en out9 unit
-vinp10 drive10 0 0.78
-xunit10 vdd pg pc ref drive10 clk en out10 unit
 
 .control
 set num_threads=1
 option noinit
 * tighter than the default, or decisions within 0.1 mV of threshold follow the time step
 option reltol=1e-5
-let instances = 10
+let instances = 8
 let steps = 12
 let span = 25m
 let vref = 0.78
