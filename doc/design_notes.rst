@@ -227,8 +227,101 @@ Comparator
 The comparator is a resistor-loaded NMOS preamp (gain near 8, 2 uA tail)
 followed by a StrongARM latch, two buffer inverters, a NOR latch and an
 output inverter. The preamp's input drains sit under NMOS cascodes whose
-gates are tied to vdd. The failures below came up during sizing, each with
-its cause and the fix that was kept.
+gates are tied to vdd.
+
+The calibration model takes the comparator's offset spread and noise from
+two decks in model/decks, which model/simulate.py runs as command benches
+with the corner's header and cells from signoff.
+
+comp_offsets.sp places eight comparators on one core. Each has its own inp
+source and the comp bench's 10 kohm and 1 pF networks to inp and to vref
+(0.78 V), so that each gets a separate mismatch draw. One transient strobes
+them together at the comp bench's timing and stops 5 ns after every clk
+fall, where the control block reads each decision and moves that instance's
+inp by bisection over ±25 mV. Twelve strobes leave a bracket of 12 uV. The
+offset is inp − inn at the flip, as in the comp bench, and an instance that
+never flips within the range voids the run. The CPU time grows faster than
+the number of instances, because under mismatch each instance resolves at
+a different moment and needs short time steps there. Eight instances keep a
+run within a minute.
+
+comp_noise.sp takes the preamp at its operating point before the strobe,
+with both inputs at 0.78 V, en high, clk low and the latch's input pair as
+its load. The differential output noise is integrated from 20 kHz to
+10 GHz and divided by the gain at 20 kHz. Noise slower than 20 kHz, about
+one over the 52 us of a calibration, stays put through one search and acts
+as offset. The noise bandwidth is that of the input pair's channel noise,
+since the gain from inp has a capacitive floor near 0.4 above 1 GHz. The
+poly loads make their full thermal noise (121 nV/√Hz at the output from
+2 × 442 kohm at tt). The deck sets the Sparse 1.3 solver, because KLU
+gives wrong .noise results. Every decision of the search sees this noise
+afresh.
+
+The table below is from the runs on commit 06678cc, with the comparator's
+schematic and the extracted core (build/extracted/core_merged.spice). A
+configuration that includes signoff/thorncal.toml lists both decks as
+command benches with cell = ["core", "comp"], and ``signoff sim -j 1`` ran
+each bench at each corner with ``--samples 0`` and ``--samples 2``. The
+mismatch samples of comp_offsets were timed again as plain ngspice runs of
+the decks that signoff wrote. Through signoff they took 42, 54 and 39 s a
+run on average, and repeats of one deck varied by up to 30 % on this host.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - offset of every instance, nominal (mV)
+     - −0.006
+     - −0.006
+     - −0.006
+   * - offset_mv of the comp bench, nominal (mV)
+     - 0
+     - 0
+     - 0
+   * - offset sigma, samples 1 and 2 (mV)
+     - 2.00, 1.15
+     - 1.84, 1.13
+     - 2.20, 1.17
+   * - offset sigma and mean, 16 instances (mV)
+     - 1.88, +0.60
+     - 1.78, +0.48
+     - 1.97, +0.69
+   * - input-referred noise, nominal (uV rms)
+     - 409
+     - 342
+     - 484
+   * - preamp gain
+     - 7.83
+     - 8.18
+     - 7.37
+   * - noise bandwidth (MHz)
+     - 40.5
+     - 34.1
+     - 46.8
+   * - poly loads' share of the noise (%)
+     - 8.0
+     - 8.3
+     - 7.7
+   * - CPU time of comp_offsets, nominal, samples 1 and 2 (s)
+     - 24, 37, 38
+     - 34, 38, 31
+     - 31, 42, 33
+   * - CPU time of comp_noise (s)
+     - 8
+     - 8
+     - 9
+
+The nominal offsets agree with the comp bench within one bisection step.
+The comp bench's 30 samples at tt give a sigma of 1.94 mV and a mean of
++0.87 mV, 2.5 standard errors above zero. The decks' means are positive
+too, at 1.1 to 1.4 standard errors, and are printed for the model beside
+the sigma.
+
+The failures below came up during sizing, each with its cause and the fix
+that was kept.
 
 Bleed loads held the preamp in saturation
    The first preamp used PMOS diode loads with unit-copy bleeds carrying 75 %
