@@ -39,7 +39,7 @@ def deck_text(deck, header, netlists, params=None, extra=()):
         if names and names <= given:
             continue
         if names & given:
-            raise SimulationError(f"{Path(deck).name}: a .param line sets the corner's names with others: {line.strip()}")
+            raise SimulationError(f"{Path(deck).name}: split this .param line, some of it is set by the corner: {line.strip()}")
         kept.append(line)
     body = kept
     top = [lines[0], f".include {header}"]
@@ -75,9 +75,14 @@ def run(deck, folder, header, netlists, params=None, expect=(), extra=()):
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, env=env)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    return verdict(name, log, done.returncode, expect)
+
+
+def verdict(name, log, returncode=0, expect=()):
+    """The figures of a finished run; an error line, a non-zero exit or a missing figure raises."""
     errors = [line.strip() for line in log.splitlines() if ERROR.match(line)]
-    if done.returncode or errors:
-        raise SimulationError(f"{name}: ngspice exit {done.returncode}; {'; '.join(errors[:3]) or 'no error line'}")
+    if returncode or errors:
+        raise SimulationError(f"{name}: ngspice exit {returncode}; {'; '.join(errors[:3]) or 'no error line'}")
     found = figures(log)
     missing = [figure for figure in expect if figure not in found]
     if missing:
