@@ -42,7 +42,7 @@ def save(figure, path):
 
 
 def drift_tables(records, corner):
-    log = one(f"model_temperature/{corner}/sim/spec/model_temperature/{corner}_temp_27/drift/drift.log", records)
+    log = one(f"model_temperature/{corner}/sim/spec/model_temperature/{corner}_temp_27.0/drift/drift.log", records)
     return characterise.drift_tables(figures(log))
 
 
@@ -107,7 +107,7 @@ def search_plot(records, out):
 def yield_plot(records, out):
     figure, axis = plt.subplots(figsize=SIZE)
     for temp, colour in (("-20", "tab:blue"), ("85", "tab:red")):
-        errors = np.load(one(f"model_yield_long/slow/sim/spec/model_yield_long/slow_temp_{temp}_sample_1/errors.npy",
+        errors = np.load(one(f"model_yield_long/slow/sim/spec/model_yield_long/slow_temp_{temp}.0_sample_1/errors.npy",
                              records))
         axis.hist(100 * errors, bins=120, histtype="step", color=colour, label=f"slow, 1.62 V, {temp} C")
     for limit in (-100 * model.ERROR_LIMIT, 100 * model.ERROR_LIMIT):

@@ -238,12 +238,16 @@ source and the comp bench's 10 kohm and 1 pF networks to inp and to vref
 (0.78 V), so that each gets a separate mismatch draw. One transient strobes
 them together at the comp bench's timing and stops 5 ns after every clk
 fall, where the control block reads each decision and moves that instance's
-inp by bisection over ±25 mV. Twelve strobes leave a bracket of 12 uV. The
+inp by bisection over ±100 mV. Fourteen strobes leave a bracket of 12 uV. The
 offset is inp − inn at the flip, as in the comp bench, and an instance that
 never flips within the range voids the run. The CPU time grows faster than
 the number of instances, because under mismatch each instance resolves at
 a different moment and needs short time steps there. Eight instances keep a
-run within a minute.
+run within a minute. The range was ±25 mV in the runs of the table below.
+It was widened to ±100 mV with two more strobes because the planted fault
+of the comparator's input pair (w=0.5 l=0.5) puts offsets near 30 mV,
+and a deck that cannot measure the fault would void the run instead of
+failing the yield.
 
 comp_noise.sp takes the preamp at its operating point before the strobe,
 with both inputs at 0.78 V, en high, clk low and the latch's input pair as
@@ -594,6 +598,130 @@ seven crossings and the whole circuit calibrates to -0.25 to +0.27 %
 bench's settling error is 0.0005 to 0.15 % at the crossings and 0.76 % at
 the slow corner itself, the thinnest margin of the start-up rows (startup
 bench, extracted core).
+
+Model
+-----
+
+model/thorncal_model.py is the calibration written as its equations. A
+trial code c gives the ramp half's current from the fixed part and the
+bits measured one at a time, the ramp charges the MIM and the parasitic on
+vramp for 16 periods, and the charge at the run edges is added::
+
+   vramp(c) = (r * iramp(c) * 16 T + q_start + q_stop) / (C + Cp)
+
+The comparator clears the bit when vramp(c) - vref exceeds its offset plus
+the noise of that strobe, and the search is replayed exactly as
+rtl/thorncal_cal.sv runs it. The calibrated error is
+iout(code) * 16 T / (C * vref) - 1, with C the MIM alone. model/characterise.py
+turns block runs into the parameters, and refuses a run with a figure
+missing, unparsed or not finite.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - block run
+   * - iout of the fixed part and of each bit alone, vref
+     - model/decks/dac.sp: the core, vgen and the DAC at the top level's loads
+   * - C, Cp, q_start, q_stop and r (iramp over iout against the halves' design ratio)
+     - the ramp bench's deck, at the code that the corner calibrates to
+   * - comparator offset
+     - the comp bench's deck
+   * - comparator noise
+     - model/decks/comp_noise.sp
+   * - current and vref against temperature and supply
+     - model/decks/drift.sp
+   * - unit, halves and core sigma
+     - 64 units, 12 DACs and 8 cores as separate instances in one run
+   * - comparator offset sigma
+     - model/decks/comp_offsets.sp, eight comparators
+
+model_check runs these at the corner, then the top bench's deck, and
+prints the model's code beside the transistors'. model_yield runs the
+systematic blocks with the corner's header and mismatch off, takes the
+sigmas from the instances of its own sample, and draws 20,000 dies from
+SIGNOFF_SEED. Each die gets its own draw for every bit and fixed part of
+each half (a bit of n units at the unit sigma over the square root of n),
+a residual between the halves beyond their units, a core scale, a
+comparator offset and the noise of each of its eight strobes. The residual
+is the measured sigma of iramp over iout less the part that the units
+explain.
+
+Model one step low
+   The first model put vramp 1.5 mV above the transistors at the final
+   trial, so it gave code 87 at tt and 151 at slow where the whole circuit
+   gave 88 and 152. A trace of the top bench at those trials showed vramp
+   1.62 mV and 0.32 mV under vref, against 0.00 mV and 1.19 mV over it in
+   the model. The ramp bench has no top level, so it left out the 10 fF
+   wire estimate that spice/thorncal.spice puts on vramp, which is 0.2 % of
+   the ramp's capacitance. The model's ramp run now adds the top level's
+   vramp wire, read from spice/thorncal.spice, and the model gives 1.51 mV
+   and 0.19 mV under vref at those trials. Note that vramp then carries
+   45 fF beyond the MIM in the whole circuit, against the 40 fF line of the
+   error budget. The ramp bench's own row (35 fF) holds the ramp and the
+   comparator's input without the top level's wire, and the top bench has
+   always carried the whole 45 fF in the calibrated error.
+
+Corner supply lost in the model's runs
+   The runner put a deck's own ``.param vdd=1.8`` after the corner's header,
+   and ngspice keeps the last definition, so the model's block runs at the
+   slow and fast corners ran at 1.8 V. The runner now drops a deck's
+   ``.param`` line when the corner sets its names, and refuses a line that
+   mixes them with others.
+
+Fault aimed at the model
+   The planted fault tests/faults/comp_pair_too_small.patch draws the
+   comparator's input pair at w=0.5 l=0.5 instead of w=4 l=2. A first
+   version at w=0.5 l=0.15 gave an offset sigma near 45 mV, beyond the
+   offset deck's first range of ±25 mV, so the run was voided rather than
+   measured. The range is now ±100 mV and the fault uses l=0.5.
+
+Long records
+   ``make -j 4 records`` runs what is too long for CI, through
+   benches/records.toml (extracted core, schematic blocks), on the working
+   tree of the commit that adds this note. Every run passed, and the figures
+   are these.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - record
+        - tt
+        - slow
+        - fast
+      * - DAC, all 256 codes, largest DNL and INL of iout (LSB)
+        - 0.003, 0.002
+        - 0.005, 0.003
+        - 0.002, 0.002
+      * - the same for iramp (LSB)
+        - 0.004, 0.003
+        - 0.005, 0.003
+        - 0.003, 0.002
+      * - iout of every code against the model's sum of its bits (LSB)
+        - 0.002
+        - 0.002
+        - 0.002
+      * - three mismatch samples at tt, largest DNL and INL of iout (LSB)
+        - 0.30 to 0.90, 0.29 to 0.62
+        -
+        -
+      * - worst error from -20 to 85 C after a calibration at -20, 27 and 85 C (%)
+        - 0.24, 0.24, 0.24
+        - 0.81, 0.43, 0.57
+        - 0.98, 0.45, 0.45
+
+   Every code of both halves was monotonic in every run, with and without
+   mismatch. The mismatch samples' sum of bits is not compared, because the
+   bits were measured in another run with other draws. The error against
+   temperature is that of an oscillator made of iout, a matching capacitor
+   and vref, which the crystal no longer corrects, and the model leaves out
+   the capacitor's own drift (the kit's MIM model has none). The 100,000-die
+   yield at slow and 1.62 V (two mismatch samples for the sigmas at each
+   temperature) gave 100 % within ±3 % at -20 and 85 C. The 99th
+   percentile of the error was 0.86 to 1.23 %, the 99.99th 1.29 to 1.81 %,
+   the worst die 1.52 to 2.10 %, and the error's sigma 0.30 to 0.46 %.
+   One traced calibration at tt (datasheet_search) ended at code 88 with
+   +0.063 %.
 
 Supply current
 --------------

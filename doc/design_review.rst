@@ -60,7 +60,9 @@ landing, which ran its benches at more corners, ramps and mismatch samples.
      - The ramp bench prints the capacitance per volt up to vref, the charge
        at ramp start and stop, and iramp over iout at the ramp's drain
        voltage, at every corner. The vramp parasitic budget is 40 fF.
-     - ramp bench (own figures); model_agreement row once the model exists
+     - ramp bench (own figures); model_agreement row, where the model's ramp
+       run also carries the top level's 10 fF wire on vramp (see the Model
+       section of doc/design_notes.rst)
    * - DR-6
      - With the budgeted errors the 3 % limit is about 5 sigma away, so the
        yield Monte Carlo prints 100 in every sample and is refused as showing
@@ -68,7 +70,8 @@ landing, which ran its benches at more corners, ramps and mismatch samples.
      - medium
      - The Monte Carlo is seeded from SIGNOFF_SEED and prints the
        99th-percentile error and the error's sigma beside yield_pct.
-     - model_yield row, not built yet (listed in signoff/pending)
+     - model_yield row (slow, 1.62 V, -20 and 85 C, three samples), which
+       prints error_p99_pct and error_sigma_pct beside yield_pct
    * - DR-7
      - After the search the iramp half of the DAC still conducts into its
        dump, 3.7 uA for the whole of sleep, and the supply row still passes,

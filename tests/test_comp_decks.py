@@ -16,7 +16,8 @@ spec.loader.exec_module(simulate)
 
 INSTANCES = int(re.search(r"^let instances = (\d+)$", OFFSETS_DECK.read_text(), re.M).group(1))
 STEPS = int(re.search(r"^let steps = (\d+)$", OFFSETS_DECK.read_text(), re.M).group(1))
-RESOLUTION_MV = 50 / 2**STEPS
+SPAN_MV = float(re.search(r"^let span = (\d+)m$", OFFSETS_DECK.read_text(), re.M).group(1))
+RESOLUTION_MV = 2 * SPAN_MV / 2**STEPS
 
 
 def offsets(found):
@@ -66,7 +67,7 @@ def test_bisection(tmp_path, threshold_mv):
 
 def test_bisection_without_flip(tmp_path):
     with pytest.raises(simulate.SimulationError, match="did not flip"):
-        run_standin(tmp_path, "-50m")
+        run_standin(tmp_path, f"{-1.5 * SPAN_MV}m")
 
 
 # runner

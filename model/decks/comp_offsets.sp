@@ -53,8 +53,8 @@ option noinit
 * tighter than the default, or decisions within 0.1 mV of threshold follow the time step
 option reltol=1e-5
 let instances = 8
-let steps = 12
-let span = 25m
+let steps = 14
+let span = 100m
 let vref = 0.78
 let high = 0.9*@vsupply[dc]
 let low = 0.1*@vsupply[dc]

@@ -1,0 +1,218 @@
+thorncal datasheet
+==================
+
+thorncal is a current and voltage reference for a sleep-timer domain on
+SKY130. It supplies about 2 uA at iout and about 0.78 V at vref from a 1.62
+to 1.98 V supply over -20 to 85 C. At power-up an 8 MHz crystal clock drives
+an 8-bit successive-approximation search that trims the current until a copy
+of it charges an on-chip 5 pF MIM capacitor to vref in exactly 16 clock
+periods. An RC oscillator that copies iout into a matching capacitor and
+compares against vref then keeps its period after the crystal stops. The
+calibrated error is I·16T/(C·Vref) − 1.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - ground
+     -
+   * - clk
+     - input
+     - 8 MHz crystal clock, needed from the release of rst_n until done rises
+   * - rst_n
+     - input
+     - active-low reset of the calibration logic; the search starts when it is released
+   * - iout
+     - output
+     - trimmed current, sourced from vdd into the diode of an oscillator's NMOS mirror
+   * - vref
+     - output
+     - reference voltage behind 7 kohm and 1.5 pF, for gate loads only
+   * - done
+     - output
+     - high once the search has ended and iout has settled, held until the next reset
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - supply
+     - 1.62 to 1.98 V, ramped in 10 us to 1 ms
+   * - temperature
+     - -20 to 85 C
+   * - clock
+     - 8 MHz (T = 125 ns) with edges of a few ns
+   * - iout load
+     - diode-connected nfet_01v8 (the benches use w=4 l=4), below about 1.0 V
+   * - vref load
+     - MOS gates only (the benches load it with a second comparator input)
+
+Power-up sequence
+-----------------
+
+The core starts by itself when vdd ramps, and the start-up turns off once
+both of its loops conduct. rst_n must be held low until vdd is within its
+range. Each phase below counts clock cycles from the first rising edge of
+clk after rst_n is released.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - cycles
+     - time at 8 MHz
+     - outputs
+   * - wait
+     - 256
+     - 32 us
+     - code 0x55 (1.0 times the reference), the core and pg settle
+   * - search, bits 7 to 0
+     - 8 × 20
+     - 20 us
+     - each bit: reset 2, ramp 16, hold 1, compare 1
+   * - settle
+     - 128
+     - 16 us
+     - the code is held, cal_en falls and the comparator and ramp half power down
+   * - done
+     - held
+     -
+     - done rises 544 cycles (68 us) after the release of rst_n
+
+Each trial code is the bits already decided with the bit under test set and
+every lower bit clear, and a bit is cleared when vramp ends above vref. The
+code is held in registers until the next reset, so the clock can stop once
+done is high. A new calibration needs rst_n asserted and released with the
+clock running.
+
+.. image:: datasheet_search.png
+   :alt: vramp against vref during one calibration at tt, with the trial codes
+
+One calibration of the whole circuit at tt (``make datasheet``, extracted
+core and schematic blocks), with the trial code written at each strobe. It
+ends at code 88.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification and every own row of the project is below,
+with the least margin over all corners, samples and temperatures. The
+corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high)
+and fast (ff, 1.98 V, 85 C, res and cap low). Where a row sweeps
+temperature or draws mismatch samples, the cell gives the range of its
+values. The column "from" names the netlist: "extracted core" is the drawn
+core (start-up and current generator) from Magic's extraction with the
+other blocks as schematics with estimated wire loads, "schematic" is a
+schematic alone, and "model" is the Python model fed by its block runs at
+the same corner.
+
+.. include:: datasheet_rows.rst
+
+Typical curves
+--------------
+
+.. image:: datasheet_temperature.png
+   :alt: iout at the wait code and vref against temperature at three corners
+
+.. image:: datasheet_supply.png
+   :alt: iout at the wait code against supply at three corners
+
+.. image:: datasheet_trim.png
+   :alt: iout against trim code at three corners
+
+The three curves come from the model's block runs of ``make records``
+(model/decks/drift.sp and model/decks/dac_linearity.sp with the extracted
+core), at the wait code and at every code.
+
+Calibration model
+-----------------
+
+model/thorncal_model.py replays the search of rtl/thorncal_cal.sv on the
+trim DAC's measured steps, the ramp's capacitance, charge and current ratio,
+vref and the comparator's offset and noise, all taken from block runs at
+the same corner in the same bench run. Its code agrees with the whole
+circuit's at every corner, and its Monte Carlo gives the yield at the
+slow corner.
+
+Records too long for CI are made by ``make records`` and listed in
+doc/design_notes.rst with their runs.
+
+.. image:: datasheet_yield.png
+   :alt: histogram of the calibrated error of 100,000 model dies at slow, -20 and 85 C
+
+Comparator noise
+----------------
+
+ngspice has no periodic noise analysis and its devices make no noise in a
+transient, so the comparator's noise is an estimate. model/decks/comp_noise.sp
+runs ``.noise`` on the preamp at its operating point just before the
+strobe, with both inputs at 0.78 V and the latch's input pair as its load.
+It integrates the output noise from 20 kHz, about one over the 52 us of a
+calibration, to 10 GHz and divides by the preamp's gain.
+
+The estimate leaves out the StrongARM latch's own noise during
+regeneration, which the preamp's gain of about 8 divides, noise slower than
+20 kHz, which holds still through one search and acts as offset, the kT/C
+noise of the 5 pF ramp capacitor (29 uV), the noise of the core's current
+averaged over the 2 us ramp, and vref's noise through its filter. The model
+draws the estimate as independent noise at each of the eight strobes.
+
+Layout
+------
+
+.. image:: core_layout.png
+   :alt: layout of the core
+
+The core (start-up and current generator) is drawn by layout/core.py and
+checked by signoff/core.toml (DRC in Magic and KLayout, LVS in netgen).
+
+.. image:: logic_routed.png
+   :alt: routed calibration logic
+
+The calibration logic is placed and routed by the stock OpenROAD flow on
+sky130hd at 8 MHz (flow/README.rst).
+
+Known limits
+------------
+
+Every row of the specification is met in the run that the table names, and
+signoff/pending is empty. The limits below are thin margins or effects
+that no row holds.
+
+* vramp carries about 45 fF beyond the MIM in the whole circuit, of which
+  10 fF is the top level's wire estimate, against the 40 fF line of the
+  error budget. The ramp bench's own row (at most 40 fF) holds the ramp and
+  the comparator's input alone. The calibrated error of the whole circuit
+  includes all of it, and the ramp half's extra 1.5 units centre it.
+* At the slow corner the last trial ends 0.3 mV under vref, less than the
+  comparator's noise estimate (0.34 mV rms), so a real part can end one
+  code higher there (+0.38 %). The model's yield draws that noise.
+* The current settles to 0.65 % of its final value 20 us after a 10 us
+  supply ramp at the slow corner, against the 1 % limit, because pg carries
+  the gates of every DAC unit. The wait of 32 us before the search covers
+  it.
+* At ff, 1.98 V, 85 C with res and cap high (outside the three signed-off
+  corners), vref falls to 0.708 V against the 0.70 V limit.
+* The start charge of the ramp is -4.2 to -4.6 fC against its ±5.85 fC
+  row.
+* Loop B of the core has its least loop-gain margin at -20 C (-5.2 dB at
+  fast against -3 dB).
+* The comparator noise is an estimate from ``.noise`` and leaves out the
+  terms listed above.
+* The core current was simulated from the extracted layout. The DAC, vgen,
+  the ramp and the comparator are schematics with estimated wire loads, and
+  the calibration logic is routed but its layout is not part of the
+  analog netlist.

@@ -158,10 +158,14 @@ failed stands in `signoff/pending`.
 | `make layout-picture` | redraws doc/core_layout.png from that GDS |
 | `make flow` | takes the calibration logic through OpenROAD-flow-scripts into build/flow and prints its slacks and routing violations |
 | `make flow-picture` | runs the flow and redraws doc/logic_routed.png from its GDS |
+| `make -j 4 records` | runs the model's long records outside CI (every code of the DAC, the error against temperature after a calibration at each end, 100,000 dies of yield, one traced calibration) into build/records |
+| `make datasheet` | runs the records and redraws the datasheet's plots, doc/datasheet_*.png |
 
 `.ci/run` calls `make test`. The limits come from `signoff/thorncal.limits.toml`,
 a locked copy that the project never edits. Rows that are not met yet, and
 parts that are not built yet, are listed in `signoff/pending`.
 
-More detail is in doc/design_notes.rst (loop choice and design failures) and
-doc/design_review.rst (the review findings and the tests that cover them).
+More detail is in doc/datasheet.rst (ports, power-up sequence, every row at
+every corner, curves), doc/design_notes.rst (loop choice, design failures,
+the model and its records) and doc/design_review.rst (the review findings
+and the tests that cover them).
