@@ -21,7 +21,7 @@ RESET_TESTBENCH = ROOT / "benches" / "logic_reset_tb.sv"
 RTL = ROOT / "rtl" / "thorncal_cal.sv"
 
 VREF = 0.78
-RAMP_UNITS = 116.5
+RAMP_UNITS = model.FIXED_RAMP_UNITS
 
 # budget values of the comparator
 OFFSET_SIGMA = 3e-3

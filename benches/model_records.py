@@ -54,17 +54,8 @@ def temperature(folder, header, netlist):
 
 
 def long_yield(folder, header, netlist):
-    seed = os.environ.get("SIGNOFF_SEED", "")
-    if not seed.isdigit():
-        raise characterise.ModelInputError("no SIGNOFF_SEED, so this run has no mismatch to draw from")
-    nominal = characterise.nominal_header(header, folder)
-    blocks = characterise.run_blocks(Path(folder) / "nominal", nominal, netlist)
-    corner = characterise.corner(blocks["dac"], blocks["ramp"], blocks["comp"], blocks["noise"])
-    code = model.calibrate(corner)
-    offsets = characterise.run_offsets(folder, header, netlist)
-    mismatch, ratio = characterise.mismatch(characterise.run_mismatch(folder, header, netlist, code),
-                                            code, characterise.offset_sigma(offsets))
-    errors, codes = model.yield_run(corner, mismatch, np.random.default_rng(int(seed)), LONG_DRAWS)
+    seed, corner, mismatch, ratio, code = characterise.yield_inputs(folder, header, netlist)
+    errors, codes = model.yield_run(corner, mismatch, np.random.default_rng(seed), LONG_DRAWS)
     np.save(Path(folder) / "errors.npy", errors)
     return {"yield_pct": 100 * np.mean(np.abs(errors) <= model.ERROR_LIMIT),
             "error_p99_pct": 100 * np.percentile(np.abs(errors), 99),

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
@@ -18,22 +17,12 @@ DRAWS = 20000
 def main():
     try:
         header, netlist, folder = simulate.environment()
-        seed = os.environ.get("SIGNOFF_SEED", "")
-        if not seed.isdigit():
-            raise characterise.ModelInputError("no SIGNOFF_SEED, so this run has no mismatch to draw from")
-
         # systematic terms with mismatch off, sigmas from the instances of this sample
-        nominal = characterise.nominal_header(header, folder)
-        blocks = characterise.run_blocks(Path(folder) / "nominal", nominal, netlist)
-        corner = characterise.corner(blocks["dac"], blocks["ramp"], blocks["comp"], blocks["noise"])
-        code = model.calibrate(corner)
-        offsets = characterise.run_offsets(folder, header, netlist)
-        mismatch, ratio = characterise.mismatch(characterise.run_mismatch(folder, header, netlist, code),
-                                                code, characterise.offset_sigma(offsets))
+        seed, corner, mismatch, ratio, code = characterise.yield_inputs(folder, header, netlist)
     except (simulate.SimulationError, characterise.ModelInputError) as error:
         sys.exit(f"Error: {error}")
 
-    rng = np.random.default_rng(int(seed))
+    rng = np.random.default_rng(seed)
     errors, codes = model.yield_run(corner, mismatch, rng, DRAWS)
     inside = np.abs(errors) <= model.ERROR_LIMIT
     figures = {

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 from pathlib import Path
 
@@ -217,3 +218,17 @@ def offset_sigma(figures):
     if sigma < 1e-9:
         raise ModelInputError("the comparator offsets are all equal, so the run had no mismatch")
     return sigma
+
+
+def yield_inputs(folder, header, netlist):
+    """A mismatch sample's seed, its corner with mismatch off, and the sigmas of its own instances."""
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if not seed.isdigit():
+        raise ModelInputError("no SIGNOFF_SEED, so this run has no mismatch to draw from")
+    nominal = nominal_header(header, folder)
+    blocks = run_blocks(Path(folder) / "nominal", nominal, netlist)
+    corner_terms = corner(blocks["dac"], blocks["ramp"], blocks["comp"], blocks["noise"])
+    code = model.calibrate(corner_terms)
+    sigma = offset_sigma(run_offsets(folder, header, netlist))
+    sigmas, ratio = mismatch(run_mismatch(folder, header, netlist, code), code, sigma)
+    return int(seed), corner_terms, sigmas, ratio, code

@@ -232,3 +232,23 @@ def test_box_drift_and_line_by_hand():
     assert model.box_drift(temps, [1.0, 1.01, 0.99]) == pytest.approx(0.02 / 1.0 / 105 * 1e6)
     supplies = np.array([1.62, 1.8, 1.98])
     assert model.line_sensitivity(supplies, [0.99, 1.0, 1.01]) == pytest.approx(0.02 / 1.0 / 0.36 * 100)
+
+
+def test_yield_without_a_mismatch_seed_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    with pytest.raises(characterise.ModelInputError, match="SIGNOFF_SEED"):
+        characterise.yield_inputs(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+def test_header_without_mismatch_switch_is_refused(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n")
+    with pytest.raises(characterise.ModelInputError, match="MC_MM_SWITCH"):
+        characterise.nominal_header(header, tmp_path)
+
+
+def test_nominal_header_turns_mismatch_off(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow sample 2\n.param MC_MM_SWITCH=1\n.option seed=2\n")
+    text = characterise.nominal_header(header, tmp_path).read_text()
+    assert ".param MC_MM_SWITCH=0" in text and "MC_MM_SWITCH=1" not in text
