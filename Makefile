@@ -82,6 +82,11 @@ records: venv cosim extracted
 datasheet: records
 	$(PYTHON) doc/datasheet_plots.py build/records doc
 
+# the datasheet's table of rows from the last signoff run, named by RUN="..."
+datasheet-table: venv
+	test -n "$(RUN)" || { echo 'name the run: make datasheet-table RUN="..."'; exit 1; }
+	$(PYTHON) doc/datasheet_table.py build/signoff/thorncal/spec/values.csv "$(RUN)"
+
 build/records/%/sim.rc: FORCE
 	@set -- $(subst /, ,$*); rm -rf $(@D); mkdir -p $(@D); echo "$$1 at $$2"; \
 	signoff sim benches/records.toml $$1 --corner $$2 -j 1 $(RECORD_ARGS_$(firstword $(subst /, ,$*))) --out $(@D)/sim > $(@D)/sim.log 2>&1; \

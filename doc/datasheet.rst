@@ -30,7 +30,7 @@ Ports
      - 8 MHz crystal clock, needed from the release of rst_n until done rises
    * - rst_n
      - input
-     - active-low reset of the calibration logic; the search starts when it is released
+     - active-low reset of the calibration logic, whose release starts the search
    * - iout
      - output
      - trimmed current, sourced from vdd into the diode of an oscillator's NMOS mirror
@@ -113,11 +113,14 @@ with the least margin over all corners, samples and temperatures. The
 corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high)
 and fast (ff, 1.98 V, 85 C, res and cap low). Where a row sweeps
 temperature or draws mismatch samples, the cell gives the range of its
-values. The column "from" names the netlist: "extracted core" is the drawn
-core (start-up and current generator) from Magic's extraction with the
-other blocks as schematics with estimated wire loads, "schematic" is a
-schematic alone, and "model" is the Python model fed by its block runs at
-the same corner.
+values. The column "from" names the netlist. "extracted core" is the drawn
+core (start-up and current generator) from Magic's extraction, alone in its
+bench. "extracted core, schematic blocks" adds the DAC, vgen, the ramp, the
+comparator and the top level as schematics with estimated wire loads, and
+the calibration logic through d_cosim. "model" is the Python model fed by
+block runs of the same netlists at the same corner. The core's own
+configuration, signoff/core.toml, adds DRC, LVS and the core's current into
+0.77 V (1.88, 1.64 and 2.22 uA at tt, slow and fast).
 
 .. include:: datasheet_rows.rst
 
@@ -146,6 +149,75 @@ vref and the comparator's offset and noise, all taken from block runs at
 the same corner in the same bench run. Its code agrees with the whole
 circuit's at every corner, and its Monte Carlo gives the yield at the
 slow corner.
+
+.. list-table:: Model against the whole circuit (model_check, CI run on commit d70aa89)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - final code, model and transistors
+     - 88, 88
+     - 152, 152
+     - 35, 35
+   * - calibrated error, model and transistors (%)
+     - +0.063, +0.063
+     - +0.212, +0.212
+     - -0.315, -0.315
+   * - vref (V)
+     - 0.762
+     - 0.776
+     - 0.756
+   * - capacitance on vramp beyond the MIM, with the top level's wire (fF)
+     - 45.2
+     - 44.8
+     - 45.9
+   * - charge at the run edges, start and stop together (fC)
+     - -2.75
+     - -2.26
+     - -3.18
+   * - comparator noise estimate (uV rms)
+     - 409
+     - 342
+     - 484
+   * - box drift of iout and of iout/vref (ppm/C)
+     - 19, 20
+     - 39, 60
+     - 43, 73
+
+.. list-table:: Model yield at slow and 1.62 V (model_yield, CI run on commit d70aa89, 20,000 dies a sample)
+   :header-rows: 1
+
+   * - temperature
+     - yield within ±3 % (%)
+     - 99th percentile of the error (%)
+     - sigma of the error (%)
+     - unit, halves and core sigma (%)
+     - comparator offset sigma (mV)
+   * - -20 C, samples 1 to 3
+     - 100, 100, 100
+     - 1.24, 0.88, 1.02
+     - 0.45, 0.32, 0.37
+     - 2.9 to 3.6, 0.25 to 0.37, 2.4 to 3.1
+     - 1.84, 1.13, 1.81
+   * - 85 C, samples 1 to 3
+     - 100, 100, 100
+     - 1.13, 0.85, 0.96
+     - 0.41, 0.30, 0.35
+     - 2.5 to 3.0, 0.19 to 0.30, 2.4 to 3.1
+     - 1.95, 1.14, 1.81
+
+The sigmas come from separate instances in each sample's own run (64 DAC
+units, 12 DACs, 8 cores and 8 comparators), so they vary from sample to
+sample. The 100,000-die record of ``make records`` gave 100 % at both
+temperatures, with a 99.99th percentile of 1.29 to 1.81 % and a worst die
+of 1.52 to 2.10 %.
+
+After a calibration at -20, 27 or 85 C, the error of an oscillator made of
+iout, a matching capacitor and vref stays within 0.24 % at tt, 0.81 % at
+slow and 0.98 % at fast over -20 to 85 C (``make records``, the model on
+its block runs, the capacitor's own drift left out).
 
 Records too long for CI are made by ``make records`` and listed in
 doc/design_notes.rst with their runs.
@@ -197,16 +269,19 @@ that no row holds.
   error budget. The ramp bench's own row (at most 40 fF) holds the ramp and
   the comparator's input alone. The calibrated error of the whole circuit
   includes all of it, and the ramp half's extra 1.5 units centre it.
-* At the slow corner the last trial ends 0.3 mV under vref, less than the
-  comparator's noise estimate (0.34 mV rms), so a real part can end one
-  code higher there (+0.38 %). The model's yield draws that noise.
+* In the model the kept code's ramp ends 1.5, 0.9 and 3.5 mV under vref at
+  tt, slow and fast (model_check's block runs in the release run on commit
+  d70aa89), against a noise estimate of 0.34 to 0.48 mV rms. At slow a
+  real part can therefore end one code lower in a few calibrations out of
+  a thousand, a step of 0.37 % of the current. The model's yield draws that
+  noise.
 * The current settles to 0.65 % of its final value 20 us after a 10 us
   supply ramp at the slow corner, against the 1 % limit, because pg carries
   the gates of every DAC unit. The wait of 32 us before the search covers
   it.
 * At ff, 1.98 V, 85 C with res and cap high (outside the three signed-off
   corners), vref falls to 0.708 V against the 0.70 V limit.
-* The start charge of the ramp is -4.2 to -4.6 fC against its ±5.85 fC
+* The start charge of the ramp is -4.4 to -4.6 fC against its ±5.85 fC
   row.
 * Loop B of the core has its least loop-gain margin at -20 C (-5.2 dB at
   fast against -3 dB).

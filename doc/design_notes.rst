@@ -656,11 +656,16 @@ Model one step low
    wire estimate that spice/thorncal.spice puts on vramp, which is 0.2 % of
    the ramp's capacitance. The model's ramp run now adds the top level's
    vramp wire, read from spice/thorncal.spice, and the model gives 1.51 mV
-   and 0.19 mV under vref at those trials. Note that vramp then carries
-   45 fF beyond the MIM in the whole circuit, against the 40 fF line of the
-   error budget. The ramp bench's own row (35 fF) holds the ramp and the
-   comparator's input without the top level's wire, and the top bench has
-   always carried the whole 45 fF in the calibrated error.
+   and 0.19 mV under vref at those trials. Both the trace and the model ran
+   at 1.8 V at the slow corner's process and temperature, through the fault
+   below, so they compare like with like. With the corner's 1.62 V the
+   model's kept code at slow ends 0.90 mV under vref, and tt and fast end
+   1.51 and 3.47 mV under it (model_check's block runs in the release run
+   on commit d70aa89). Note that vramp then carries 45 fF beyond the MIM in
+   the whole circuit, against the 40 fF line of the error budget. The ramp
+   bench's own row (35 fF) holds the ramp and the comparator's input
+   without the top level's wire, and the top bench has always carried the
+   whole 45 fF in the calibrated error.
 
 Corner supply lost in the model's runs
    The runner put a deck's own ``.param vdd=1.8`` after the corner's header,
@@ -759,15 +764,49 @@ current rose with K, and the start-up's threshold pilot and sink draw about
 Run time
 --------
 
-``.ci/run`` on a clean clone with an empty HOME took 17 min 55 s of wall
-time on 8 cores (commit b96e53c). signoff/core.toml took about 1 min (DRC,
-LVS, extraction, its bench and the layout fault). The spec check of
-signoff/thorncal.toml took 959 s, most of it the top bench: each
-calibration of the whole circuit takes about 260 s of CPU at tt on the
-extracted core, and the row cal_error_mismatch adds 15 such runs (5 samples
-at each corner) to the 3 nominal ones, about 65 CPU minutes or 8 to 10
-minutes of wall time. Magic's extraction has about 1,500 fingers, and with
-them a single calibration ran past the bench's 10 minutes, so the benches
-simulate the extraction with the parallel fingers merged into m and mult
-(``make extracted``), which gives the same core figures. The start-up fault
-took 32 s, since it reruns startup_slow alone.
+``.ci/run`` on a clean clone with an empty HOME took 27 min 9 s of wall
+time on 8 cores (commit d70aa89), with 149 CPU minutes. The set-up (the
+Python environment, the logic for d_cosim, the layout and its
+extraction, and pytest) took about 5 minutes, and signoff/core.toml about
+1 minute. The spec check of signoff/thorncal.toml took 1188 s. Most of it
+is the whole circuit: 21 calibrations of about 300 s of CPU each on the
+extracted core (three nominal ones, fifteen of the cal_error_mismatch
+row and one in each model_check run). The model benches took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - wall time a run
+   * - model_check (blocks, drift, whole circuit)
+     - 3 corners
+     - 309 to 348 s
+   * - model_yield (blocks with mismatch off, 8 comparators, 64 units, 12 DACs, 8 cores)
+     - slow, 2 temperatures, 3 samples
+     - 107 to 154 s
+   * - logic
+     - 1
+     - 4 s
+   * - flow (three threads)
+     - 1
+     - 102 s
+
+The three planted faults of the configuration took 352 s, most of it the
+six model_yield runs of the comparator-pair fault, which overlap the spec
+check's last calibrations. The previous landing's CI took 17 min 55 s
+(commit b96e53c); the model benches, the flow and the fault aimed at the
+model added about 9 minutes. Magic's extraction has about 1,500 fingers,
+and with them a single calibration ran past the bench's 10 minutes, so the
+benches simulate the extraction with the parallel fingers merged into m and
+mult (``make extracted``), which gives the same core figures.
+
+Release
+-------
+
+``signoff run --release`` was run once on each configuration, in the clean
+clone of commit d70aa89 after its CI run, with signoff/pending empty.
+signoff/thorncal.toml ended with SIGNOFF PASS in 24 min 20 s (31 of 31
+spec items, the three planted faults caught, the lock compared), and
+signoff/core.toml with SIGNOFF PASS in 18 s. Every row of the
+specification is met there, so no row stands out of reach.

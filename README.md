@@ -59,7 +59,7 @@ pg has settled again.
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` on commit
-b96e53c (`signoff run` on signoff/thorncal.toml and signoff/core.toml). The
+d70aa89 (`signoff run` on signoff/thorncal.toml and signoff/core.toml). The
 core (start-up and current generator) is simulated from its extracted layout
 in every bench, with Magic's wiring capacitance. The other blocks are
 schematics with estimated wire loads. The column "netlist" says which:
@@ -93,6 +93,10 @@ and fast (ff, 1.98 V, 85 C, res and cap low).
 | iramp over iout below vref, own rows (fast also at 1.62 V) | 0.998 to 1.002 | extracted core + schematic | 0.99975 | 0.99957 | 0.99989, 0.99984 |
 | vramp left after two cycles of reset (mV), own row | at most 1 | extracted core + schematic | 0.0003 | 0.0003 | 0.0004 |
 | iramp half with cal_en low (nA), own row | at most 20 | extracted core + schematic | 0.04 | 0.01 | 0.15 |
+| model's final code against the transistors' (LSB) | at most 1 | model | 0 (code 88) | 0 (code 152) | 0 (code 35) |
+| model's yield within ±3 %, 1.62 V, -20 and 85 C, 3 samples each (%) | at least 99 | model | | 100 (99th percentile of the error 0.85 to 1.24 %) | |
+| logic bench failures and unknown outputs after reset | 0 | RTL in Icarus | 0, 0 | | |
+| worst setup and hold slack over slow and fast Liberty (ns), routed violations | at least 0, 0 | routed logic | 71.84, 0.105, 0 | | |
 
 The own rows come from the calibrated-error budget and the start-up's
 repair. The ramp half holds 1.5 units more than the output half, which
@@ -101,9 +105,9 @@ error falls on both sides of zero. The final codes come from the top
 bench's own `code` figure in the same run. The crossings of the ranges
 (slow and cold, fast and hot at low supply, passives against transistors,
 sf and fs) are run by `make -j 5 crossings` outside CI, and their table is in
-doc/design_notes.rst. The model and the logic's sign-off benches are not
-built yet, and stand in `signoff/pending`. The logic's flow is described in
-flow/README.rst.
+doc/design_notes.rst. Every row at every corner, with its margin, is in
+[doc/datasheet.rst](doc/datasheet.rst), and the model's long records are in
+doc/design_notes.rst. The logic's flow is described in flow/README.rst.
 
 ## Layout
 
@@ -160,6 +164,7 @@ failed stands in `signoff/pending`.
 | `make flow-picture` | runs the flow and redraws doc/logic_routed.png from its GDS |
 | `make -j 4 records` | runs the model's long records outside CI (every code of the DAC, the error against temperature after a calibration at each end, 100,000 dies of yield, one traced calibration) into build/records |
 | `make datasheet` | runs the records and redraws the datasheet's plots, doc/datasheet_*.png |
+| `make datasheet-table RUN="..."` | rewrites the datasheet's table of rows, doc/datasheet_rows.rst, from the last `signoff run` of signoff/thorncal.toml, naming that run |
 
 `.ci/run` calls `make test`. The limits come from `signoff/thorncal.limits.toml`,
 a locked copy that the project never edits. Rows that are not met yet, and
