@@ -771,7 +771,10 @@ extraction, and pytest) took about 5 minutes, and signoff/core.toml about
 1 minute. The spec check of signoff/thorncal.toml took 1188 s. Most of it
 is the whole circuit: 21 calibrations of about 300 s of CPU each on the
 extracted core (three nominal ones, fifteen of the cal_error_mismatch
-row and one in each model_check run). The model benches took:
+row and one in each model_check run). The last clean-clone run, on commit
+9f33d60 after the documents and a refactor of the yield bench, took
+24 min 42 s with 133 CPU minutes, 164 pytest cases passed, and both
+configurations ended with SIGNOFF PASS. The model benches took:
 
 .. list-table::
    :header-rows: 1
