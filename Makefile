@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv gmid loops drift-terms calibrate crossings layout extracted layout-picture flow flow-picture test signoff clean FORCE
+.PHONY: all venv gmid loops drift-terms calibrate crossings records datasheet datasheet-table layout extracted layout-picture flow flow-picture test signoff clean FORCE
 
 all: rtl cosim extracted
 
@@ -61,10 +61,14 @@ crossings: venv cosim
 	$(MAKE) $(CROSSING_RUNS)
 	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES)
 
-build/crossings/%/sim.rc: FORCE
-	@set -- $(subst /, ,$*); rm -rf $(@D); mkdir -p $(@D); echo "$$1 at $$2"; \
-	signoff sim benches/crossings.toml $$1 --corner $$2 --samples 0 -j 1 --out $(@D)/sim > $(@D)/sim.log 2>&1; \
+# one signoff sim of a bench at a corner, named by the target's folder BENCH/CORNER, with the
+# configuration $(1) and more arguments $(2); a failed run is kept in its log and the table
+sim_run = @set -- $(subst /, ,$*); rm -rf $(@D); mkdir -p $(@D); echo "$$1 at $$2"; \
+	signoff sim $(1) $$1 --corner $$2 -j 1 $(2) --out $(@D)/sim > $(@D)/sim.log 2>&1; \
 	echo $$? > $@; grep -v '^Not a sign-off' $(@D)/sim.log; true
+
+build/crossings/%/sim.rc: FORCE
+	$(call sim_run,benches/crossings.toml,--samples 0)
 
 # the model's long records outside CI, one run a bench and corner (make -j 4 records)
 RECORD_RUNS := $(foreach corner,tt slow fast,build/records/model_linearity/$(corner)/sim.rc build/records/model_temperature/$(corner)/sim.rc) \
@@ -88,9 +92,7 @@ datasheet-table: venv
 	$(PYTHON) doc/datasheet_table.py build/signoff/thorncal/spec/values.csv "$(RUN)"
 
 build/records/%/sim.rc: FORCE
-	@set -- $(subst /, ,$*); rm -rf $(@D); mkdir -p $(@D); echo "$$1 at $$2"; \
-	signoff sim benches/records.toml $$1 --corner $$2 -j 1 $(RECORD_ARGS_$(firstword $(subst /, ,$*))) --out $(@D)/sim > $(@D)/sim.log 2>&1; \
-	echo $$? > $@; grep -v '^Not a sign-off' $(@D)/sim.log; true
+	$(call sim_run,benches/records.toml,$(RECORD_ARGS_$(firstword $(subst /, ,$*))))
 
 FORCE:
 

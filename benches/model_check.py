@@ -12,8 +12,7 @@ import thorncal_model as model
 def main():
     try:
         header, netlist, folder = simulate.environment()
-        blocks = characterise.run_blocks(folder, header, netlist)
-        corner = characterise.corner(blocks["dac"], blocks["ramp"], blocks["comp"], blocks["noise"])
+        corner = characterise.run_corner(folder, header, netlist)
         tables = characterise.run_drift(folder, header, netlist)
         top = characterise.run_top(folder, header, netlist)
     except (simulate.SimulationError, characterise.ModelInputError) as error:

@@ -39,8 +39,7 @@ def linearity(folder, header, netlist):
 
 def temperature(folder, header, netlist):
     """Error against temperature once the crystal stops, after a calibration at this run's temperature."""
-    blocks = characterise.run_blocks(folder, header, netlist)
-    corner = characterise.corner(blocks["dac"], blocks["ramp"], blocks["comp"], blocks["noise"])
+    corner = characterise.run_corner(folder, header, netlist)
     tables = characterise.run_drift(folder, header, netlist)
     code = model.calibrate(corner)
     cal_error = model.error(corner, code)

@@ -88,19 +88,15 @@ def top_level_wire(net):
     raise ModelInputError(f"no wire estimate on {net} in {TOP_LEVEL.name}")
 
 
-def run_blocks(folder, header, netlist, noise=True):
-    """The block runs of one corner, each in its own folder, and their figures."""
+def run_corner(folder, header, netlist):
+    """The model's terms of one corner, from block runs each in its own folder."""
     folder = Path(folder)
-    runs = {
-        "dac": simulate.run(DECKS / "dac.sp", folder / "dac", header, [netlist]),
-        # the ramp bench's deck with the top level's wire on vramp, which the comparator sees
-        "ramp": simulate.run(BENCHES / "ramp.sp", folder / "ramp", header, [netlist],
-                             extra=[top_level_wire("vramp")]),
-        "comp": simulate.run(BENCHES / "comp.sp", folder / "comp", header, [netlist]),
-    }
-    if noise:
-        runs["noise"] = simulate.run(DECKS / "comp_noise.sp", folder / "noise", header, [netlist])
-    return runs
+    dac = simulate.run(DECKS / "dac.sp", folder / "dac", header, [netlist])
+    # the ramp bench's deck with the top level's wire on vramp, which the comparator sees
+    ramp = simulate.run(BENCHES / "ramp.sp", folder / "ramp", header, [netlist], extra=[top_level_wire("vramp")])
+    comp = simulate.run(BENCHES / "comp.sp", folder / "comp", header, [netlist])
+    noise = simulate.run(DECKS / "comp_noise.sp", folder / "noise", header, [netlist])
+    return corner(dac, ramp, comp, noise)
 
 
 def run_drift(folder, header, netlist):
@@ -226,8 +222,7 @@ def yield_inputs(folder, header, netlist):
     if not seed.isdigit():
         raise ModelInputError("no SIGNOFF_SEED, so this run has no mismatch to draw from")
     nominal = nominal_header(header, folder)
-    blocks = run_blocks(Path(folder) / "nominal", nominal, netlist)
-    corner_terms = corner(blocks["dac"], blocks["ramp"], blocks["comp"], blocks["noise"])
+    corner_terms = run_corner(Path(folder) / "nominal", nominal, netlist)
     code = model.calibrate(corner_terms)
     sigma = offset_sigma(run_offsets(folder, header, netlist))
     sigmas, ratio = mismatch(run_mismatch(folder, header, netlist, code), code, sigma)

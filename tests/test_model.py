@@ -199,14 +199,13 @@ def test_offsets_without_mismatch_are_refused():
         characterise.offset_sigma({f"offset_mv_{index}": 0.05 for index in range(24)})
 
 
-def test_failed_deck_is_refused(tmp_path, monkeypatch):
+def test_failed_deck_is_refused(tmp_path):
     deck = tmp_path / "broken.sp"
     deck.write_text("broken deck\nv1 a 0 1\nr1 a 0 nosuchvalue\n.control\nop\necho \"x = 1\"\n.endc\n.end\n")
     header = tmp_path / "header.spice"
     header.write_text("* empty\n")
-    monkeypatch.setenv("PDK_ROOT", str(Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk"))))
-    with pytest.raises(simulate.SimulationError):
-        simulate.run(deck, tmp_path / "run", header, [], expect=["y"])
+    with pytest.raises(simulate.SimulationError, match="ngspice exit"):
+        simulate.run(deck, tmp_path / "run", header, [])
 
 
 # mismatch draws against their sigmas worked by hand
