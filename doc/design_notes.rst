@@ -774,7 +774,9 @@ extracted core (three nominal ones, fifteen of the cal_error_mismatch
 row and one in each model_check run). The last clean-clone run, on commit
 9f33d60 after the documents and a refactor of the yield bench, took
 24 min 42 s with 133 CPU minutes, 164 pytest cases passed, and both
-configurations ended with SIGNOFF PASS. The model benches took:
+configurations ended with SIGNOFF PASS. After a last tidying of the make
+rules and the model's block runs, commit b8da481 gave the same verdicts in
+25 min 56 s. The model benches took:
 
 .. list-table::
    :header-rows: 1
