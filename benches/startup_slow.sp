@@ -21,7 +21,7 @@ cwpc pc 0 150f
 
 * dac held at the wait code 0x55 with cal_en high
 vhigh high 0 pwl(0 0 1m {vdd})
-xdac vdd 0 pg pc high 0 high 0 high 0 high 0 high iout iramp trim_dac
+xdac vdd 0 pg pc high 0 high 0 high 0 high 0 high 0 high 0 high 0 high 0 high iout iramp trim_dac
 viout iout iload 0
 xload iload iload 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
 vramp iramp 0 0.5

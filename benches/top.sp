@@ -19,7 +19,10 @@ rrstn rstn_src rst_n 1k
 vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 60.5n 125n)
 rclk clk_src clk 1k
 
-xdut vdd 0 clk rst_n iout vref done thorncal
+* no background request
+vrecal recal 0 0
+
+xdut vdd 0 clk rst_n recal iout vref done busy thorncal
 
 * oscillator mirror input on iout, second comparator input on vref
 viout iout iload 0

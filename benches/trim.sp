@@ -36,7 +36,7 @@ vd6 d6 0 {vdd*b6}
 vd7 d7 0 {vdd*b7}
 ven cal_en 0 {vdd*enable}
 
-xdac vdd 0 pg pc d0 d1 d2 d3 d4 d5 d6 d7 cal_en iout iramp trim_dac
+xdac vdd 0 pg pc d0 d1 d2 d3 d4 d5 d6 d7 d0 d1 d2 d3 d4 d5 d6 d7 cal_en iout iramp trim_dac
 cwpg pg 0 300f $ wire estimate of the level above, pg runs along the dac
 
 * oscillator mirror input
@@ -69,11 +69,18 @@ op
 let ratio = i(viramp)/i(viout)
 echo "iramp_over_iout = $&ratio"
 
+* with cal_en low every bit goes to the dump and iramp keeps the fixed part alone
 alterparam enable=0
+alterparam code=0
 reset
 op
-let off = i(viramp)*1e9
-echo "iramp_off_na = $&off"
+let fixed_only = i(viramp)
+set fixed_level = $&fixed_only
+alterparam code=255
+reset
+op
+let off = (i(viramp) - $fixed_level)*1e9
+echo "iramp_bits_off_na = $&off"
 .endc
 
 .end

@@ -13,11 +13,16 @@ xstrobe_pa strobe_mid clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16
 xstrobe_pb strobe enable_b strobe_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair at 4x, rise near the fall
 
 * bias from pg, 100 nA
-xbias_unit bias_mid pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10 mult=10 $ ten units, 100 nA
-xbias_cascode bias_drain pc bias_mid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=10 mult=10 $ unit cascodes
+xbias_unit bias_mid pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=9 mult=9 $ nine units, switched
+xbias_cascode bias_drain pc bias_mid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=9 mult=9 $ unit cascodes
 xbias_switch bias_n enable_b bias_drain vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drop under 10 mV at 100 nA
+* while disabled the bias units conduct into vss, so the comparator's enable leaves pg and pc still
+xbias_dump vss en bias_drain vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the switch
+* one unit always flows, so the tail idles at a tenth and its node moves 0.1 V rather than 0.4 V at the enable,
+* which keeps the input pair's kick on vref small
+xtrickle_unit trickle_mid pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tenth unit
+xtrickle_cascode bias_n pc trickle_mid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 xbias_diode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 21 at 0.1 uA/um, short so the tail gates charge within 2 us
-xbias_off bias_n enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the tail off while disabled
 
 * preamp
 xtail tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20 $ 2 uA, gm/ID 21 saturates near 0.1 V

@@ -47,7 +47,7 @@ def test_trim_slope(tmp_path):
     assert figures["ratio_code255"] == pytest.approx(370 / 200, rel=1e-5)
     assert figures["iramp_flat_pct"] == pytest.approx(flatness(lambda v: 1 + 2e-3 * (v - 0.5)), rel=1e-4)
     assert figures["iramp_over_iout"] == pytest.approx(205 / 200, rel=1e-5)
-    assert figures["iramp_off_na"] == pytest.approx(0.15, rel=1e-4)
+    assert figures["iramp_bits_off_na"] == pytest.approx(0.15, rel=1e-4)
 
 
 def test_trim_knee(tmp_path):
@@ -57,7 +57,7 @@ def test_trim_knee(tmp_path):
     assert figures["iramp_flat_pct"] == pytest.approx(
         flatness(lambda v: 1 + 2e-3 * (v - 0.5) - 20e-3 * max(0.3 - v, 0)), rel=1e-4)
     assert figures["iramp_over_iout"] == pytest.approx(203 / 195, rel=1e-5)
-    assert figures["iramp_off_na"] == pytest.approx(0.04, rel=1e-4)
+    assert figures["iramp_bits_off_na"] == pytest.approx(0.04, rel=1e-4)
 
 
 def test_trim_without_core_current(tmp_path):

@@ -32,7 +32,7 @@ vd5 d5 0 {vdd*b5}
 vd6 d6 0 {vdd*b6}
 vd7 d7 0 {vdd*b7}
 ven cal_en 0 {vdd}
-xdac vdd 0 pg pc d0 d1 d2 d3 d4 d5 d6 d7 cal_en iout iramp trim_dac
+xdac vdd 0 pg pc d0 d1 d2 d3 d4 d5 d6 d7 d0 d1 d2 d3 d4 d5 d6 d7 cal_en iout iramp trim_dac
 cwpg pg 0 300f $ wire estimate of the level above
 cwpc pc 0 150f $ wire estimate of the level above
 

@@ -1,7 +1,7 @@
 * ramp measurement, a stand-in ramp of 5.664 pF with 6 fC kicked in at the start, 10 fC out at the stop and 50 fC more taken from 0.55 to 0.56 V, and a reset of 50 kohm
 .param vdd=1.8
 
-.subckt trim_dac vdd vss pg pc d0 d1 d2 d3 d4 d5 d6 d7 cal_en iout iramp
+.subckt trim_dac vdd vss pg pc d0 d1 d2 d3 d4 d5 d6 d7 r0 r1 r2 r3 r4 r5 r6 r7 cal_en iout iramp
 bcode code vss v = (v(d0,vss) > 0.9) + 2*(v(d1,vss) > 0.9) + 4*(v(d2,vss) > 0.9) + 8*(v(d3,vss) > 0.9)
 + + 16*(v(d4,vss) > 0.9) + 32*(v(d5,vss) > 0.9) + 64*(v(d6,vss) > 0.9) + 128*(v(d7,vss) > 0.9)
 bout vdd iout i = 10n*(115 + v(code,vss))
@@ -50,7 +50,7 @@ vd6 d6 0 {vdd*b6}
 vd7 d7 0 {vdd*b7}
 ven cal_en 0 {vdd}
 
-xdac vdd 0 pg pc d0 d1 d2 d3 d4 d5 d6 d7 cal_en iout iramp trim_dac
+xdac vdd 0 pg pc d0 d1 d2 d3 d4 d5 d6 d7 d0 d1 d2 d3 d4 d5 d6 d7 cal_en iout iramp trim_dac
 viout iout load 0
 rload load 0 100k
 
