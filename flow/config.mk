@@ -22,8 +22,8 @@ export FAST_LIB_FILES = $(THORNCAL_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-export DIE_AREA = 0 0 80 80
-export CORE_AREA = 5.52 5.44 74.52 74.8
+export DIE_AREA = 0 0 110 110
+export CORE_AREA = 5.52 5.44 103.96 104.4
 export PLACE_DENSITY = 0.5
 
 # fixed seed for the detailed router

@@ -15,6 +15,16 @@ SEARCH_CYCLES = WAIT_CYCLES + 8 * BIT_CYCLES
 DONE_CYCLE = SEARCH_CYCLES + SETTLE_CYCLES
 RAMP_TIME = RAMP_CYCLES * PERIOD
 
+# background recalibration
+# recal passes SYNC_CYCLES flops, so a request is taken on the edge after that
+SYNC_CYCLES = 2
+BG_WAIT_CYCLES = 8
+RELEASE_CYCLES = 2
+WINDOW = 12
+AGREEMENT = 1
+BACKGROUND_CYCLES = BG_WAIT_CYCLES + 8 * BIT_CYCLES + RELEASE_CYCLES
+CONFIRMED_CYCLES = BACKGROUND_CYCLES + 8 * BIT_CYCLES
+
 # dac, in units of the reference
 FIXED_OUT_UNITS = 115
 FIXED_RAMP_UNITS = 116.5
@@ -59,6 +69,31 @@ def search_many(above, count):
         trial = code | 1 << bit
         code = np.where(above(trial, step), trial & ~(1 << bit), trial)
     return code
+
+
+# background search
+@dataclass
+class Background:
+    held: int
+    code: int
+    searches: list
+    cycles: int
+
+
+def background(held, above):
+    """Replay a background search from d_out = held, counting above's step on through a second search.
+
+    A result within WINDOW of held is taken. Otherwise a second search runs at once, and its result is
+    taken only if it lies within AGREEMENT of the first, so a disturbed ramp leaves d_out as it was.
+    cycles runs from the edge that takes the request to the edge where busy falls.
+    """
+    first = search(above)
+    if abs(first.code - held) <= WINDOW:
+        return Background(held, first.code, [first], BACKGROUND_CYCLES)
+
+    second = search(lambda trial, step: above(trial, step + 8))
+    code = second.code if abs(second.code - first.code) <= AGREEMENT else held
+    return Background(held, code, [first, second], CONFIRMED_CYCLES)
 
 
 # blocks at one corner

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "logic.py"
 CASES = ROOT / "tests" / "cases"
 RAMP_FAULT = ROOT / "tests" / "faults" / "ramp_count_off_by_one.patch"
+WINDOW_FAULT = ROOT / "tests" / "faults" / "window_one_sided.patch"
 RESET_FAULT = CASES / "reset_register_left_out.patch"
 FIGURE = re.compile(r"(\w+) = (-?\d+)")
 
@@ -75,69 +76,148 @@ def test_thresholds_follow_offset_and_noise():
 def test_drawn_cases_are_fixed():
     first = logic_bench.draw_cases()
     second = logic_bench.draw_cases()
-    assert [(case.target, case.offset, case.cycles) for case in first] == [
-        (case.target, case.offset, case.cycles) for case in second
+    assert [(case.target, case.offset, case.cycles, case.events) for case in first] == [
+        (case.target, case.offset, case.cycles, case.events) for case in second
     ]
     kinds = [case.kind for case in first]
-    assert kinds.count("ideal") == 256 and kinds.count("budget") == 256
+    assert kinds.count("ideal") == 256
     assert kinds.count("abort") == len(logic_bench.PHASE_ABORTS) + logic_bench.RANDOM_ABORTS
-    assert kinds[-1] != "abort"
+    assert kinds[-1] not in ("abort", "reset in background")
+    for number, kind in enumerate(kinds):
+        if kind in ("abort", "reset in background"):
+            assert kinds[number + 1] not in ("abort", "reset in background")
+
+
+def test_stalled_ramp_gives_the_wrong_code_and_keeps_d_out():
+    case = next(case for case in logic_bench.draw_cases() if case.kind == "stalled ramp")
+    expected = logic_bench.schedule(case)
+    assert expected.codes[0] == logic_bench.STALL_TARGET
+    [(_, replay)] = expected.backgrounds
+    assert [search.code for search in replay.searches] == [0x7F, logic_bench.STALL_TARGET]
+    assert replay.code == logic_bench.STALL_TARGET
+
+
+def test_moved_target_is_confirmed():
+    cases = [case for case in logic_bench.draw_cases() if case.kind == "moved +20" and case.offset == 0]
+    [(_, replay)] = logic_bench.schedule(cases[0]).backgrounds
+    assert len(replay.searches) == 2
+    assert replay.code == replay.held + 20
+
+
+def test_request_rules():
+    def case(events, recal=0, cycles=logic_bench.TAKEN + 40):
+        found = logic_bench.Case(0, "budget", 90.0, 0.0, np.zeros(40), cycles, recal, events)
+        return [taken for taken, _ in logic_bench.schedule(found).backgrounds]
+
+    request = logic_bench.REQUEST
+    assert case([(request, 1, 0), (request + 1, 0, 0)]) == [logic_bench.TAKEN]
+    assert case([], recal=1) == [logic_bench.model.DONE_CYCLE + 1]
+    assert case([(300, 1, 0), (301, 0, 0)]) == []
+    assert case([(request, 1, 5)]) == [logic_bench.TAKEN]
+
+
+def test_background_cycles():
+    assert logic_bench.model.BACKGROUND_CYCLES == 170
+    case = next(case for case in logic_bench.draw_cases() if case.kind == "pulse of 1")
+    rows = logic_bench.schedule(case).rows
+    busy = [row[7] for row in rows]
+    assert busy[logic_bench.TAKEN - 1:logic_bench.TAKEN + 1] == [0, 1]
+    fall = logic_bench.TAKEN + logic_bench.model.BACKGROUND_CYCLES
+    assert busy[fall - 1:fall + 1] == [1, 0]
 
 
 # trace parsing
 
 
-def model_trace(cases):
+def model_trace(cases, take_first=False):
+    """The trace that the RTL should write; take_first moves every first background result to d_out."""
     lines = []
     for case in cases:
-        decisions = case.decisions()
-        replay = logic_bench.model.search(lambda trial, step: decisions[step][trial])
-        lines += [f"case {case.index}", "reset 0955"]
-        for d, rst, run, comp_clk, cal_en, done in logic_bench.schedule(replay, case.cycles):
-            word = d | rst << 8 | run << 9 | comp_clk << 10 | cal_en << 11 | done << 12
-            lines.append(f"c {word:04x}")
+        expected = logic_bench.schedule(case)
+        rows = list(expected.rows)
+        if take_first:
+            for taken, replay in expected.backgrounds:
+                code = replay.searches[0].code
+                end = taken + replay.cycles
+                rows[end - 2:] = [(code, code) + row[2:] for row in rows[end - 2:]]
+        lines += [f"case {case.index}", "reset 295555"]
+        held = dict(expected.held)
+        for cycle, row in enumerate(rows):
+            lines.append(f"c {encode(row):06x}")
+            if cycle in held:
+                lines.append(f"held {encode(row):06x}")
     return "\n".join(lines + ["end"]) + "\n"
 
 
+def encode(row):
+    word = row[0] | row[1] << 8
+    for bit, value in enumerate(row[2:], 16):
+        word |= value << bit
+    return word
+
+
 def few_cases():
-    return [
+    cases = [
         logic_bench.Case(0, "ideal", 90.0, 0.0, np.zeros(8)),
         logic_bench.Case(1, "abort", 200.0, 0.0, np.zeros(8), 300),
         logic_bench.Case(2, "budget", 31.0, 2e-3, np.full(8, 1e-4)),
     ]
+    background = [case for case in logic_bench.draw_cases() if case.kind in ("stalled ramp", "system")]
+    for index, case in enumerate(background, len(cases)):
+        case.index = index
+    return cases + background
+
+
+def failed_checks(cases, text):
+    failed = set()
+    for case, (reset, samples, held) in zip(cases, logic_bench.parse_trace(text, cases)):
+        failed |= {name for name, passed, _ in logic_bench.case_checks(case, reset, samples, held) if not passed}
+    return failed
 
 
 def test_model_trace_passes_every_check():
     cases = few_cases()
-    runs = logic_bench.parse_trace(model_trace(cases), cases)
-    for case, (reset, samples) in zip(cases, runs):
-        failed = [check for check in logic_bench.case_checks(case, reset, samples) if not check[1]]
-        assert failed == []
+    assert failed_checks(cases, model_trace(cases)) == set()
 
 
 def test_late_ramp_fails_checks():
     case = few_cases()[0]
-    text = model_trace([case])
-    runs = logic_bench.parse_trace(text, [case])
-    reset, samples = runs[0]
+    reset, samples, held = logic_bench.parse_trace(model_trace([case]), [case])[0]
     start = logic_bench.model.WAIT_CYCLES + logic_bench.model.RESET_CYCLES
     samples = samples[:start] + [samples[start - 1]] + samples[start:-1]
-    failed = {name for name, passed, _ in logic_bench.case_checks(case, reset, samples) if not passed}
+    failed = {name for name, passed, _ in logic_bench.case_checks(case, reset, samples, held) if not passed}
     assert {"rst", "run", "comp_clk", "reset lengths", "done lengths"} <= failed
+
+
+def test_first_result_taken_fails_checks():
+    cases = [case for case in few_cases() if case.kind == "stalled ramp"]
+    failed = failed_checks(cases, model_trace(cases, take_first=True))
+    assert {"d_out", "d_ramp", "background 1 code"} <= failed
+
+
+def test_missing_stop_fails_checks():
+    cases = [case for case in few_cases() if case.kind == "system"]
+    text = model_trace(cases)
+    lines = text.splitlines()
+    lines.remove(next(line for line in lines if line.startswith("held")))
+    assert "stopped clock" in failed_checks(cases, "\n".join(lines) + "\n")
 
 
 @pytest.mark.parametrize(
     "edit",
     [
         lambda text: text.replace("\nend\n", "\n"),
-        lambda text: text.replace("c 0955", "c 09q5", 1),
-        lambda text: text.replace("reset 0955\n", "", 1),
+        lambda text: text.replace("c 295555", "c 2955q5", 1),
+        lambda text: text.replace("reset 295555\n", "", 1),
         lambda text: text.replace("case 1\n", "", 1),
-        lambda text: text.replace("c 0955\n", "", 1),
-        lambda text: text + "c 0955\n",
+        lambda text: text.replace("c 295555\n", "", 1),
+        lambda text: text + "c 295555\n",
+        lambda text: text.replace("case 0\nreset 295555\n", "case 0\nreset 295555\nheld 295555\n", 1),
+        lambda text: text.replace("c 295555", "c 9555", 1),
         lambda text: "",
     ],
-    ids=["no end", "garbled", "no reset sample", "missing case", "short case", "after end", "empty"],
+    ids=["no end", "garbled", "no reset sample", "missing case", "short case", "after end", "early held",
+         "old word", "empty"],
 )
 def test_parse_refuses_bad_trace(edit):
     cases = few_cases()
@@ -164,6 +244,14 @@ def test_ramp_fault_fails(tmp_path):
     failed = (tmp_path / "run" / "logic_failures.txt").read_text().splitlines()
     assert len(failed) == figures["failures"]
     assert any("ramp lengths: ramp runs [17," in line for line in failed)
+
+
+def test_window_fault_fails(tmp_path):
+    returncode, figures, stderr = run_bench(tmp_path, patched_rtl(tmp_path, WINDOW_FAULT))
+    assert returncode == 0, stderr[-3000:]
+    assert figures["failures"] > 0
+    failed = (tmp_path / "run" / "logic_failures.txt").read_text()
+    assert "moved -12" in failed and "moved +12" not in failed
 
 
 def test_reset_fault_leaves_unknowns(tmp_path):
