@@ -72,6 +72,7 @@ build/crossings/%/sim.rc: FORCE
 
 # the model's long records outside CI, one run a bench and corner (make -j 4 records)
 RECORD_RUNS := $(foreach corner,tt slow fast,build/records/model_linearity/$(corner)/sim.rc build/records/model_temperature/$(corner)/sim.rc) \
+  $(foreach corner,tt slow fast,build/records/recalibration/$(corner)/sim.rc) \
   build/records/model_yield_long/slow/sim.rc build/records/datasheet_search/tt/sim.rc \
   build/records/model_linearity_mismatch/tt/sim.rc
 RECORD_ARGS_model_temperature := --at temp=-20,27,85

@@ -10,8 +10,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import characterise
+import recalibration
 import simulate
 import thorncal_model as model
+from model_yield import yield_lower
 
 LONG_DRAWS = 100000
 
@@ -56,7 +58,9 @@ def long_yield(folder, header, netlist):
     seed, corner, mismatch, ratio, code = characterise.yield_inputs(folder, header, netlist)
     errors, codes = model.yield_run(corner, mismatch, np.random.default_rng(seed), LONG_DRAWS)
     np.save(Path(folder) / "errors.npy", errors)
-    return {"yield_pct": 100 * np.mean(np.abs(errors) <= model.ERROR_LIMIT),
+    passed = int(np.sum(np.abs(errors) <= model.ERROR_LIMIT))
+    return {"yield_pct": 100 * passed / LONG_DRAWS,
+            "yield_lower_pct": 100 * yield_lower(passed, LONG_DRAWS),
             "error_p99_pct": 100 * np.percentile(np.abs(errors), 99),
             "error_p9999_pct": 100 * np.percentile(np.abs(errors), 99.99),
             "error_worst_pct": 100 * np.max(np.abs(errors)),
@@ -81,7 +85,36 @@ def search_trace(folder, header, netlist):
     return {"code": figures["code"], "cal_error_pct": figures["cal_error_pct"]}
 
 
-RECORDS = {"linearity": linearity, "temperature": temperature, "yield": long_yield, "search": search_trace}
+def label(number):
+    return f"{number:g}".replace(".", "p")
+
+
+def background(folder, header, netlist):
+    """Average supply current against the recalibration period, and the period that holds each error bound."""
+    corner = characterise.run_corner(folder, header, netlist)
+    code = model.calibrate(corner)
+    supply = characterise.run_search_charge(folder, header, netlist, code)
+    tables = characterise.run_drift(folder, header, netlist)
+
+    q_search = recalibration.search_charge(supply)
+    figures = {"code": code, "i_static_ua": 1e6 * supply.idle, "i_wake_ua": 1e6 * supply.wake,
+               "i_bit_ua": 1e6 * supply.bit, "q_release_pc": 1e12 * supply.release,
+               "q_search_pc": 1e12 * q_search,
+               "busy_us": 1e6 * model.BACKGROUND_CYCLES * model.PERIOD}
+    for name, period in recalibration.PERIODS.items():
+        figures[f"i_avg_{name}_ua"] = 1e6 * recalibration.average_current(supply.idle, q_search, period)
+
+    drift = recalibration.Drift(tables["temp_c"], tables["iout_temp"], tables["vref_temp"])
+    figures["error_range_pct"] = 100 * drift.worst_in_range()
+    # a bound that every move within the range holds has no period to print
+    for (bound, rate), period in recalibration.period_table(drift).items():
+        if np.isfinite(period):
+            figures[f"period_{label(100 * bound)}pct_rate{label(rate)}_min"] = period / 60
+    return figures
+
+
+RECORDS = {"linearity": linearity, "temperature": temperature, "yield": long_yield, "search": search_trace,
+           "recalibration": background}
 
 
 def main():
@@ -93,6 +126,8 @@ def main():
         figures = RECORDS[args.record](folder, header, netlist)
     except (simulate.SimulationError, characterise.ModelInputError) as error:
         sys.exit(f"Error: {error}")
+    if args.record == "recalibration":
+        print("the average supply currents leave out the crystal oscillator, whose power is the system's")
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
 

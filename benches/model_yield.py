@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.stats import beta
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
@@ -12,6 +13,14 @@ import thorncal_model as model
 
 # about 200 dies beyond the 99th percentile, and a few seconds of numpy
 DRAWS = 20000
+CONFIDENCE = 0.95
+
+
+def yield_lower(passed, draws, confidence=CONFIDENCE):
+    """One-sided Clopper-Pearson lower bound on the yield, from passed dies of draws."""
+    if passed == 0:
+        return 0.0
+    return float(beta.ppf(1 - confidence, passed, draws - passed + 1))
 
 
 def main():
@@ -27,6 +36,7 @@ def main():
     inside = np.abs(errors) <= model.ERROR_LIMIT
     figures = {
         "yield_pct": 100 * np.mean(inside),
+        "yield_lower_pct": 100 * yield_lower(int(np.sum(inside)), DRAWS),
         "error_p99_pct": 100 * np.percentile(np.abs(errors), 99),
         "error_sigma_pct": 100 * np.std(errors),
         "error_mean_pct": 100 * np.mean(errors),

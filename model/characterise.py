@@ -227,3 +227,34 @@ def yield_inputs(folder, header, netlist):
     sigma = offset_sigma(run_offsets(folder, header, netlist))
     sigmas, ratio = mismatch(run_mismatch(folder, header, netlist, code), code, sigma)
     return int(seed), corner_terms, sigmas, ratio, code
+
+
+# background search
+SEARCH_WIRES = ["vramp", "vref", "pg", "pc", "iramp", "iu"]
+
+
+def search_supply(figures):
+    """Supply terms of one background search from a run of the search charge deck."""
+    # imported here because it needs scipy, which the system python3 of the CI benches may lack
+    import recalibration
+
+    # the deck's phases must be the logic's, or the charge belongs to another search
+    for name, expected in (("wake_ns", recalibration.WAKE_TIME), ("bit_ns", recalibration.BIT_TIME)):
+        if abs(value(figures, name) * 1e-9 - expected) > 5e-9:
+            raise ModelInputError(f"{name} is {value(figures, name):g}, the logic's is {expected * 1e9:g}")
+    if value(figures, "tail_ns") * 1e-9 < recalibration.RELEASE_TIME:
+        raise ModelInputError("the run ends before the search's release")
+    supply = recalibration.SearchSupply(idle=value(figures, "i_idle_ua") * 1e-6,
+                                        wake=value(figures, "i_wake_ua") * 1e-6,
+                                        bit=value(figures, "i_bit_ua") * 1e-6,
+                                        release=value(figures, "q_release_fc") * 1e-15)
+    if min(supply.idle, supply.wake, supply.bit) <= 0:
+        raise ModelInputError("a supply current is not positive")
+    return supply
+
+
+def run_search_charge(folder, header, netlist, code):
+    figures = simulate.run(DECKS / "search_charge.sp", Path(folder) / "search_charge", header, [netlist],
+                           params={"code": int(code), "wake_cycles": model.BG_WAIT_CYCLES},
+                           extra=[top_level_wire(net) for net in SEARCH_WIRES])
+    return search_supply(figures)

@@ -251,3 +251,18 @@ def test_nominal_header_turns_mismatch_off(tmp_path):
     header.write_text("* slow sample 2\n.param MC_MM_SWITCH=1\n.option seed=2\n")
     text = characterise.nominal_header(header, tmp_path).read_text()
     assert ".param MC_MM_SWITCH=0" in text and "MC_MM_SWITCH=1" not in text
+
+
+# lower confidence bound on the yield
+def test_yield_lower_bound_by_hand():
+    sys.path.insert(0, str(ROOT / "benches"))
+    from model_yield import yield_lower
+
+    # every die inside: the bound solves p**n = 0.05
+    assert yield_lower(20000, 20000) == pytest.approx(0.05 ** (1 / 20000), rel=1e-9)
+    assert yield_lower(0, 20000) == 0.0
+    # one die out of 20: the bound solves the binomial tail P(X >= 19) = 0.05
+    bound = yield_lower(19, 20)
+    tail = bound ** 20 + 20 * bound ** 19 * (1 - bound)
+    assert tail == pytest.approx(0.05, rel=1e-6)
+    assert bound < 19 / 20
