@@ -728,6 +728,127 @@ Long records
    One traced calibration at tt (datasheet_search) ended at code 88 with
    +0.063 %.
 
+Background recalibration
+------------------------
+
+A background search reruns the eight trials on the ramp half of the DAC
+while the output half holds its code, so iout and vref must not move while
+the ramp half, the ramp and the comparator start, run and stop. Every device
+on pg and pc that changes state moves iout, and vref moves with iu and with
+the comparator's input pair, which hangs on it. The row for both is ±0.1 %
+(under half of the smallest LSB, 0.26 %).
+
+Choice of the scheme
+   Three schemes were weighed. Enabling the ramp half slowly enough that
+   pg's loop follows would need about 190 us for each edge by hand (0.45 pC
+   of channel charge on pg, whose diode gives 34 uS, within 0.1 % of iout),
+   so a search would take about 0.4 ms and its whole-circuit run would not
+   fit in CI. Holding the output half and iu on gate lines of their own
+   would cost no static current, but iu comes from the drawn core, which
+   would have to be redrawn, and the search would have to wait for pg to
+   settle after the ramp half turns on, as the power-up's 256 cycles do.
+   The scheme built keeps the ramp half and the comparator's bias
+   conducting between searches, so pg and pc carry the same load at all
+   times. It costs 3.7 uA of static current at tt (13.56 to 17.29 uA after
+   calibration) and no wait for pg. The comparator's bias is within 0.5 mV
+   of its final level 0.67 to 0.75 us after cal_en rises (cal_en_step bench
+   at the three corners), so the search waits 8 cycles (1 us) before bit 7's
+   reset, and busy is high for 21.5 us from the request. At periods of a
+   second or more, holding the lines would save about 3.7 uA on average
+   against the built scheme's 17.3 uA, so it stays the option for a later
+   release that must run at lower current.
+
+Attempts
+   Each step below was measured first with the cal_en step bench (cal_en
+   stepped at 4 and 16 us with the code held, the top level's loads) and
+   then on plain ngspice runs of the same netlist with three trials driven
+   as PWL sources (0x80, the corner's code and one above it). Those runs
+   were not kept as benches. The figures are peak deviations in percent.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - step
+        - iout
+        - vref
+      * - first release, switches open with cal_en low (review figures, three corners)
+        - +31, −74
+        - +5.4, −8.2
+      * - 1: ramp half and comparator bias into vss between searches
+        - +0.85, −0.51 at tt, +1.36, −0.89 at slow
+        - ±0.25 at tt, +0.31, −0.28 at fast
+      * - 2: the bits' dump held at iramp's level by the ramp's steering pfet
+        - +0.31, −0.11 at tt, the trials within 0.02
+        - as step 1
+      * - 3: slower enable edges (l=4 inverters and 200 fF), reverted
+        - +1.16, −1.90 at tt
+        - as step 1
+      * - 4: the ramp half's fixed part fed to iramp at all times
+        - ±0.025 at tt, +0.225 at fast
+        - as step 1
+      * - 5: 5 pF on vref and a trickle bias in the comparator
+        - as step 4
+        - +0.061, −0.045 at tt, −0.155 at fast
+      * - 6: 10 pF on vref, the output half's cascode gate behind 204 kohm
+        - +0.074 at fast
+        - +0.038 at tt, +0.070 at fast
+
+   The DAC alone gave all of iout's deviation in step 1, since pc moved by
+   1.9 mV when the ramp half's cascode drains jumped from 0.35 V at the
+   dump to about 1 V at iramp. The comparator alone gave all of vref's,
+   because its tail node falls from 0.49 to 0.11 V when the tail turns on
+   and the input pair couples that onto vref. At fast the trial 0x80 ramps
+   vramp to 1.21 V, past where the run switch stays saturated, so iramp's
+   node jumps at the run edges and kicks pc (step 4). The kept design has
+   the dump of step 2, the fixed part of step 4, step 5, and the cascode gate
+   of the output half behind 408 kohm (about 0.6 us with its 1.5 pF of gate).
+
+Results
+   The background bench powers up and calibrates the whole circuit, raises
+   recal 1 us after done and lowers it once busy has risen. Figures from
+   ``signoff sim`` of the bench at each corner on commit ae65c66 with the
+   logic of a960b11 (extracted core, schematic blocks):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt
+        - slow
+        - fast
+      * - power-up and background code
+        - 88, 88
+        - 152, 152
+        - 35, 35
+      * - iout, largest deviation up to the code's edge (%)
+        - +0.003, −0.015
+        - +0.010, −0.011
+        - +0.027, −0.030
+      * - vref, largest deviation (%)
+        - +0.037, −0.027
+        - +0.028, −0.021
+        - +0.068, −0.063
+      * - time error gathered over the search (ns)
+        - 0.33
+        - 0.28
+        - 0.38
+      * - supply current held and during the search (uA)
+        - 17.29, 18.92
+        - 14.33, 15.71
+        - 21.65, 23.64
+      * - request to busy falling (us)
+        - 21.50
+        - 21.50
+        - 21.50
+
+   The code did not move in these runs, so the step of iout at the code's
+   edge reads below 0.001 %. A move of one code steps iout by one LSB of the
+   output half, 0.27 to 0.79 % of the trimmed current. The cal_en step bench
+   reads at most 0.003 % on iout and 0.035 % on vref at the three corners.
+   The output half's filtered cascode gate slows the output current's
+   settling after a supply ramp at slow, from 0.65 to 0.80 % of error
+   20 us after the ramp against the 1 % row (startup bench).
+
 Supply current
 --------------
 
