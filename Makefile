@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv gmid loops drift-terms calibrate crossings records datasheet datasheet-table layout extracted layout-picture flow flow-picture test signoff clean FORCE
+.PHONY: all venv gmid loops drift-terms calibrate crossings records datasheet datasheet-table datasheet-recalibration layout extracted layout-picture flow flow-picture test signoff clean FORCE
 
 all: rtl cosim extracted
 
@@ -53,7 +53,7 @@ calibrate: cosim extracted
 	signoff sim signoff/thorncal.toml top --corner tt
 
 CROSSINGS := cold_slow hot_fast_low ss_rc_low ff_rc_high sf fs hot_slow
-CROSSING_BENCHES := core core_temp core_line startup startup_slow core_loop trim vgen ramp comp top
+CROSSING_BENCHES := core core_temp core_line startup startup_slow core_loop trim vgen ramp comp cal_en_step top background
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner)/sim.rc))
 
 # outside CI, one run a bench and crossing (make -j N crossings); a failed run is kept in the table
@@ -91,6 +91,11 @@ datasheet: records
 datasheet-table: venv
 	test -n "$(RUN)" || { echo 'name the run: make datasheet-table RUN="..."'; exit 1; }
 	$(PYTHON) doc/datasheet_table.py build/signoff/thorncal/spec/values.csv "$(RUN)"
+
+# the datasheet's recalibration tables from the recalibration records, named by RUN="..."
+datasheet-recalibration: venv
+	test -n "$(RUN)" || { echo 'name the run: make datasheet-recalibration RUN="..."'; exit 1; }
+	$(PYTHON) doc/recal_tables.py build/records/recalibration "$(RUN)"
 
 build/records/%/sim.rc: FORCE
 	$(call sim_run,benches/records.toml,$(RECORD_ARGS_$(firstword $(subst /, ,$*))))

@@ -27,16 +27,22 @@ Ports
      -
    * - clk
      - input
-     - 8 MHz crystal clock, needed from the release of rst_n until done rises
+     - 8 MHz crystal clock, needed from the release of rst_n until done rises and while busy is high
    * - rst_n
      - input
      - active-low reset of the calibration logic, whose release starts the search
+   * - recal
+     - input
+     - request for a background search, a level taken while done is high and busy is low
+   * - busy
+     - output
+     - high while a search runs, the power-up one included, until the new code has reached iout
    * - iout
      - output
      - trimmed current, sourced from vdd into the diode of an oscillator's NMOS mirror
    * - vref
      - output
-     - reference voltage behind 7 kohm and 1.5 pF, for gate loads only
+     - reference voltage behind 7 kohm and 10 pF, for gate loads only
    * - done
      - output
      - high once the search has ended and iout has settled, held until the next reset
@@ -86,17 +92,18 @@ clk after rst_n is released.
    * - settle
      - 128
      - 16 us
-     - the code is held, cal_en falls and the comparator and ramp half power down
+     - iout takes the result, cal_en falls, and the ramp half's bits and the comparator go idle
    * - done
      - held
      -
-     - done rises 544 cycles (68 us) after the release of rst_n
+     - done rises and busy falls 544 cycles (68 us) after the release of rst_n
 
-Each trial code is the bits already decided with the bit under test set and
-every lower bit clear, and a bit is cleared when vramp ends above vref. The
-code is held in registers until the next reset, so the clock can stop once
-done is high. A new calibration needs rst_n asserted and released with the
-clock running.
+The two halves of the DAC take separate codes. The ramp half takes each
+trial code, which is the bits already decided with the bit under test set
+and every lower bit clear, and a bit is cleared when vramp ends above vref.
+The output half holds 0x55 until the search ends and then takes the result
+on one clock edge. The code is held in registers until the next reset or
+background search, so the clock can stop once done is high.
 
 .. image:: datasheet_search.png
    :alt: vramp against vref during one calibration at tt, with the trial codes
@@ -104,6 +111,85 @@ clock running.
 One calibration of the whole circuit at tt (``make datasheet``, extracted
 core and schematic blocks), with the trial code written at each strobe. It
 ends at code 88.
+
+Background recalibration
+------------------------
+
+Once done is high, the system can rerun the search while the oscillators
+keep running on iout and vref. It starts the crystal, raises recal, waits
+for busy to rise, lowers recal, and stops the crystal once busy has fallen.
+recal passes two synchronising flops, so the request is taken on the third
+rising edge of clk. A level held high starts exactly one search, and the
+logic takes a new request only after it has seen recal low. A request
+raised during the power-up search is served by that search when the system
+follows this handshake.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - cycles
+     - time at 8 MHz
+     - outputs
+   * - synchronise
+     - 2
+     - 0.25 us
+     - recal passes two flops
+   * - wake
+     - 8
+     - 1 us
+     - busy and cal_en rise, the comparator's bias settles, iout holds its code
+   * - search, bits 7 to 0
+     - 8 × 20
+     - 20 us
+     - as at power-up, on the ramp half only
+   * - release
+     - 2
+     - 0.25 us
+     - iout takes the new code on one edge, cal_en falls, then busy falls
+
+A background result reaches iout only if it lies within 12 codes of the held
+code, which covers the drift of the core over the whole temperature range.
+Otherwise a second search follows at once (20 us more), and iout takes its
+result only if the two agree within one code. A clock that stalls during a
+ramp therefore cannot move iout by several percent. When the code moves,
+iout steps by the code's difference, one LSB being 0.27 to 0.79 % of the
+trimmed current. The ramp half's bits and the comparator's bias conduct
+between searches, so iout and vref stay still while a search runs:
+
+.. list-table:: One background search after a power-up calibration (background bench, signoff sim on commit ae65c66, extracted core, schematic blocks)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - power-up and background code
+     - 88, 88
+     - 152, 152
+     - 35, 35
+   * - largest deviation of iout during the search (%)
+     - 0.015
+     - 0.011
+     - 0.030
+   * - largest deviation of vref during the search (%)
+     - 0.037
+     - 0.028
+     - 0.068
+   * - time error gathered by an oscillator over the search (ns)
+     - 0.33
+     - 0.28
+     - 0.38
+   * - supply current during the search (uA)
+     - 18.9
+     - 15.7
+     - 23.6
+   * - request to busy falling (us)
+     - 21.5
+     - 21.5
+     - 21.5
+
+.. include:: datasheet_recalibration.rst
 
 Electrical characteristics
 --------------------------

@@ -6,6 +6,8 @@ against the kit's model files. Each finding below had a failing case. The
 table gives the fix and the test or run that covers it. A second reading of
 the plan added DR-7. The rows from R1 on come from a review of the first
 landing, which ran its benches at more corners, ramps and mismatch samples.
+The rows from BR-1 on come from a review of the background recalibration,
+whose first two findings were confirmed on the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -79,10 +81,14 @@ landing, which ran its benches at more corners, ramps and mismatch samples.
        also draws its full 3.7 uA at every code.
      - medium
      - With cal_en low the iramp half's paths to its output and its dump
-       both open. done rises 128 cycles after cal_en falls, once pg has
-       resettled. The supply budget counts the iout half at 3.7 uA.
-     - trim bench figure ``iramp_off_na``; top bench ``idd_ua``; logic test
-       checks the 128-cycle settle
+       both opened, and done rose 128 cycles after cal_en fell. BR-1 then
+       showed that switching the ramp half on and off moves iout, so the
+       ramp half now conducts between searches by design and its cost is
+       counted in the supply budget (3.7 uA more at tt). The iout half's
+       3.7 uA was always counted.
+     - top bench ``idd_ua``; trim bench figure ``iramp_bits_off_na`` (the
+       ramp half's bits stay off iramp with cal_en low); logic bench checks
+       the 128-cycle settle
    * - R1
      - From a 1 ms supply ramp the core stayed at zero current (0.36 nA at
        ss, 1.62 V, 85 C and 0.33 nA at fs, 1.8 V, 27 C). The leakage of the
@@ -160,3 +166,63 @@ landing, which ran its benches at more corners, ramps and mismatch samples.
      - The longer loop B diode with K of 128 raises that voltage to 32 to
        37 mV at −20 C. The worst loop gain is now −5.18 dB.
      - locked row stability (core_loop bench) at every corner, −20 and 85 C
+   * - BR-1
+     - Switching the ramp half on and off with cal_en put about 0.45 pC on
+       pg and shared ramp_pc's charge with pc. With the code held, iout
+       moved by +23 to +31 % and −52 to −74 % at the rise and by +6 to
+       +9 % and −20 to −22 % at the fall, and vref by up to 8.2 %, so a
+       background search would move the oscillators.
+     - high
+     - The ramp half's bits conduct into a dump held at iramp's level by the
+       ramp's steering pfet, its fixed part feeds iramp at all times, and
+       the output half's cascode gate takes pc through 408 kohm. vref has
+       10 pF. The attempts and their figures are in the design notes.
+     - own rows cal_en_step_iout and cal_en_step_vref (at most 0.1 %) and
+       background_iout and background_vref (at most 0.1 % through a whole
+       background search), at every corner
+   * - BR-2
+     - The comparator's 10 bias units went from off to saturation at its
+       enable, about 12 fC on pg, 3 to 5 times the row, and its tail node
+       falls by 0.38 V when the tail turns on, which the input pair couples
+       onto vref (0.25 % with 1.5 pF).
+     - high
+     - Nine bias units conduct into vss while the comparator is disabled and
+       one always flows, so the tail idles at a tenth of its current and its
+       node moves by about 0.1 V at the enable.
+     - the same rows; cal_en_step bench's comparator settling time, which
+       sets the 8-cycle wake
+   * - BR-3
+     - A pulse handshake loses requests. busy rises only 2 to 4 edges after
+       recal, a pulse before the clock runs is never seen, and a request
+       held through reset or raised during the power-up search is dropped.
+     - medium
+     - recal is a level request taken while done is high and no search
+       runs, synchronised by two flops. busy acknowledges it and is high
+       through the power-up search too, and the logic re-arms only after it
+       has seen recal low.
+     - logic bench cases against the model's replay: recal held through
+       reset and raised during the power-up search, pulses of 1 and 2
+       cycles, recal raised with the clock stopped, a request one cycle
+       after busy falls, reset during a background search, and a system
+       model that stops clk when busy falls
+   * - BR-4
+     - A separate 150 us whole-circuit run takes 6 to 7 minutes a corner, so
+       the background search, the extracted blocks and four more analog
+       configurations would take CI past 30 minutes.
+     - medium
+     - With BR-1 fixed the wake shrinks to the comparator's bias settling
+       (8 cycles). The background bench runs 107 us, about 6 minutes of CPU
+       a corner.
+     - the clean-clone CI time, recorded in the design notes
+   * - BR-5
+     - At slow with 150 held, two missing clock edges during bit 7's ramp
+       push vramp past vref, bit 7 is cleared and the search ends at 0x7F,
+       which would move iout by −8.7 % until the next search.
+     - low
+     - A background result moves to the output half only within 12 codes
+       of the held code. Outside that window a second search must agree
+       within one code.
+     - logic bench cases with the clock gated for 2 cycles during bit 7's
+       ramp (held code kept) and two agreeing searches 20 codes away
+       (accepted); fault ``tests/faults/window_one_sided.patch`` aimed at
+       logic_bench

@@ -41,20 +41,29 @@ difference of the two flavours and rises faster with temperature. Subtracting
 | startup | spice/startup.spice | vdd vsu vss sense_a sense_b inj_a inj_b inj_out inj_bias |
 | currgen | spice/currgen.spice | vdd vss pg pc iu na nbd out vcn pa pb |
 | core | spice/core.spice | vdd vsu vss pg pc iu |
-| trim_dac | spice/trim_dac.spice | vdd vss pg pc d0..d7 cal_en iout iramp |
+| trim_dac | spice/trim_dac.spice | vdd vss pg pc d0..d7 r0..r7 cal_en iout iramp |
 | vgen | spice/vgen.spice | vdd vss iin vref |
 | ramp | spice/ramp.spice | vdd vss iin rst run vramp |
 | comp | spice/comp.spice | vdd vss pg pc inp inn clk en out |
-| thorncal | spice/thorncal.spice | vdd vss clk rst_n iout vref done |
-| calibration logic | rtl/thorncal_cal.sv | clk rst_n comp_out, d[7:0] rst run comp_clk cal_en done |
+| thorncal | spice/thorncal.spice | vdd vss clk rst_n recal iout vref done busy |
+| calibration logic | rtl/thorncal_cal.sv | clk rst_n comp_out recal, d_out[7:0] d_ramp[7:0] rst run comp_clk cal_en done busy |
 
 The trim DAC gives (115 + code)/200 of the reference at each of its two
-outputs. After reset the logic holds code 0x55 for 256 cycles, then tests the
-bits from 7 down to 0 (reset 2 cycles, ramp 16, hold 1, compare 1). Each
-trial is the bits already decided with the bit under test set and all lower
-bits clear. When the search ends cal_en falls, which powers down the
-comparator and the ramp half of the DAC, and done rises 128 cycles later once
-pg has settled again.
+outputs, and each half takes its own code. After reset the logic holds 0x55
+on the output half for 256 cycles, then tests the bits from 7 down to 0 on
+the ramp half (reset 2 cycles, ramp 16, hold 1, compare 1). Each trial is the
+bits already decided with the bit under test set and all lower bits clear.
+When the search ends the output half takes the result, cal_en falls, and
+done rises 128 cycles later.
+
+Once done is high, a level on recal starts a background search that the
+oscillators don't see. busy rises, the comparator wakes for 8 cycles, the
+ramp half runs the same eight trials while the output half holds its code,
+and the output half takes the new code on one edge, 170 cycles after the
+request was taken. A result more than 12 codes from the held one needs a
+second, agreeing search. The ramp half's bits and the comparator's bias
+conduct between searches, so pg and pc carry the same load whether a search
+runs or not, at a cost of 3.7 uA of supply current.
 
 ## Results
 
@@ -162,9 +171,10 @@ failed stands in `signoff/pending`.
 | `make layout-picture` | redraws doc/core_layout.png from that GDS |
 | `make flow` | takes the calibration logic through OpenROAD-flow-scripts into build/flow and prints its slacks and routing violations |
 | `make flow-picture` | runs the flow and redraws doc/logic_routed.png from its GDS |
-| `make -j 4 records` | runs the model's long records outside CI (every code of the DAC, the error against temperature after a calibration at each end, 100,000 dies of yield, one traced calibration) into build/records |
+| `make -j 4 records` | runs the model's long records outside CI (every code of the DAC, the error against temperature after a calibration at each end, 100,000 dies of yield, one traced calibration, the search charge and recalibration periods) into build/records |
 | `make datasheet` | runs the records and redraws the datasheet's plots, doc/datasheet_*.png |
 | `make datasheet-table RUN="..."` | rewrites the datasheet's table of rows, doc/datasheet_rows.rst, from the last `signoff run` of signoff/thorncal.toml, naming that run |
+| `make datasheet-recalibration RUN="..."` | rewrites the datasheet's tables of average supply current and recalibration period, doc/datasheet_recalibration.rst, from the recalibration records, naming their run |
 
 `.ci/run` calls `make test`. The limits come from `signoff/thorncal.limits.toml`,
 a locked copy that the project never edits. Rows that are not met yet, and
