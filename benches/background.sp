@@ -19,8 +19,8 @@ rrstn rstn_src rst_n 1k
 vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 60.5n 125n)
 rclk clk_src clk 1k
 
-* request about 1 us after done, lowered once busy has risen
-vrecal recal_src 0 pwl(0 0 81u 0 81.002u {vdd} 83u {vdd} 83.002u 0)
+* request about 3 us after done, lowered once busy has risen
+vrecal recal_src 0 pwl(0 0 69u 0 69.002u {vdd} 71u {vdd} 71.002u 0)
 rrecal recal_src recal 1k
 
 xdut vdd 0 clk rst_n recal iout vref done busy thorncal
@@ -33,7 +33,7 @@ xvrefload 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 .control
 set num_threads=1
 save i(viout) i(vdd) v(vref) v(done) v(busy) v(recal) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.d6) v(xdut.d7)
-tran 5n 107u
+tran 5n 95u
 
 meas tran tdone when v(done)=0.9 rise=1
 meas tran trequest when v(recal)=0.9 rise=1

@@ -41,7 +41,7 @@ PHASE_ABORTS = [
     model.WAIT_CYCLES + 3 * model.BIT_CYCLES + model.RESET_CYCLES + 8,
     model.WAIT_CYCLES + 5 * model.BIT_CYCLES + model.RESET_CYCLES + model.RAMP_CYCLES,
     model.WAIT_CYCLES + 8 * model.BIT_CYCLES - 1,
-    model.SEARCH_CYCLES + 40,
+    model.SEARCH_CYCLES + model.SETTLE_CYCLES // 2,
     model.DONE_CYCLE + 5,
 ]
 

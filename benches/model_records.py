@@ -72,11 +72,11 @@ def search_trace(folder, header, netlist):
     folder = Path(folder) / "search"
     folder.mkdir(parents=True, exist_ok=True)
     deck = (characterise.BENCHES / "top.sp").read_text()
-    traced = ["v(xdut.vramp)", "v(vref)", "v(xdut.comp_clk)", "v(done)"] + [f"v(xdut.d{bit})" for bit in range(8)]
-    deck = deck.replace("\ntran 5n 88u\n", f"\ntran 5n 88u\nwrdata search.txt {' '.join(traced)}\n")
+    traced = ["v(xdut.vramp)", "v(vref)", "v(xdut.comp_clk)", "v(done)"] + [f"v(xdut.r{bit})" for bit in range(8)]
+    deck = deck.replace("\ntran 5n 74u\n", f"\ntran 5n 74u\nwrdata search.txt {' '.join(traced)}\n")
     deck = deck.replace("\nsave ", f"\nsave {' '.join(traced)} ", 1)
     if "wrdata search.txt" not in deck:
-        raise characterise.ModelInputError("the top bench has no 'tran 5n 88u' line to trace")
+        raise characterise.ModelInputError("the top bench has no 'tran 5n 74u' line to trace")
     (folder / "top_traced.sp").write_text(deck)
     figures = simulate.run(folder / "top_traced.sp", folder, header, [netlist, characterise.TOP_LEVEL],
                            expect=["code", "cal_error_pct"])

@@ -90,13 +90,13 @@ clk after rst_n is released.
      - 20 us
      - each bit: reset 2, ramp 16, hold 1, compare 1
    * - settle
-     - 128
-     - 16 us
+     - 16
+     - 2 us
      - iout takes the result, cal_en falls, and the ramp half's bits and the comparator go idle
    * - done
      - held
      -
-     - done rises and busy falls 544 cycles (68 us) after the release of rst_n
+     - done rises and busy falls 432 cycles (54 us) after the release of rst_n
 
 The two halves of the DAC take separate codes. The ramp half takes each
 trial code, which is the bits already decided with the bit under test set
@@ -361,10 +361,19 @@ that no row holds.
   real part can therefore end one code lower in a few calibrations out of
   a thousand, a step of 0.37 % of the current. The model's yield draws that
   noise.
-* The current settles to 0.65 % of its final value 20 us after a 10 us
+* The current settles to 0.80 % of its final value 20 us after a 10 us
   supply ramp at the slow corner, against the 1 % limit, because pg carries
-  the gates of every DAC unit. The wait of 32 us before the search covers
+  the gates of every DAC unit and the output half's cascode gate sits
+  behind its 408 kohm filter. The wait of 32 us before the search covers
   it.
+* The ramp half of the DAC and the comparator's bias conduct between
+  searches, so that a background search leaves iout and vref still. They
+  cost 3.8 uA of the supply current at tt. Holding the output half and iu
+  on gate lines of their own would save it, at the cost of a redrawn core
+  and a wait of about 32 us in each search.
+* A background search moves iout by one whole step when the code moves,
+  0.27 to 0.79 % of the current per code. The window rule bounds a single
+  search's move at 12 codes unless a second search agrees.
 * At ff, 1.98 V, 85 C with res and cap high (outside the three signed-off
   corners), vref falls to 0.708 V against the 0.70 V limit.
 * The start charge of the ramp is -4.4 to -4.6 fC against its ±5.85 fC

@@ -761,9 +761,10 @@ Choice of the scheme
 Attempts
    Each step below was measured first with the cal_en step bench (cal_en
    stepped at 4 and 16 us with the code held, the top level's loads) and
-   then on plain ngspice runs of the same netlist with three trials driven
-   as PWL sources (0x80, the corner's code and one above it). Those runs
-   were not kept as benches. The figures are peak deviations in percent.
+   then on plain ngspice runs of the same netlist, with the kit's spinit,
+   and three trials driven as PWL sources (0x80, the corner's code and one
+   above it). Those runs were not kept as benches. The figures are peak
+   deviations in percent.
 
    .. list-table::
       :header-rows: 1
@@ -849,16 +850,31 @@ Results
    settling after a supply ramp at slow, from 0.65 to 0.80 % of error
    20 us after the ramp against the 1 % row (startup bench).
 
+Settle before done
+   The first release waited 128 cycles after the search for pg to settle
+   again once cal_en had switched the ramp half off. pg no longer moves at
+   cal_en, and the output half's new code settles within about a
+   microsecond, so the settle is now 16 cycles (2 us) and done rises
+   432 cycles after the release of rst_n. A plain ngspice run of the top
+   bench's netlist at tt (CI run on commit 3a08827) gave +0.0621 % with
+   16 cycles against +0.0627 % with 128, at the same code. Every
+   whole-circuit run is 14 us shorter, which saves about 15 % of its CPU
+   time.
+
 Supply current
 --------------
 
-The top bench reads 13.56 uA at tt after calibration, averaged over 5 us
-after done (clean-clone CI run on commit b96e53c, extracted core). The iout
+The top bench reads 17.32 uA at tt after calibration, averaged over 5 us
+after done (plain ngspice run of the netlist of the CI run on commit
+3a08827, extracted core), against 13.56 uA in the first release. The iout
 half of the DAC conducts all of its 370 units at every code, because its
 unselected bits dump their current, so it draws 3.5 uA at the untrimmed
-1.9 uA whatever the code. The iramp half and the comparator are off after the
-search. The core's share comes from an operating point of the core's
-schematic alone with iu into 0.77 V (10.3 uA).
+1.9 uA whatever the code. The ramp half does the same between searches, its
+fixed part into the ramp and its bits into their dump, so that a background
+search leaves pg and pc still. The comparator's idle share is its nine
+dumped bias units, the trickle unit and the tail's tenth through the loads.
+The core's share comes from an operating point of the core's schematic
+alone with iu into 0.77 V (10.3 uA).
 
 .. list-table::
    :header-rows: 1
@@ -873,14 +889,19 @@ schematic alone with iu into 0.77 V (10.3 uA).
      - 1.9 uA
    * - iout half of the DAC, output and dump
      - 3.5 uA
-   * - comparator, iramp half, logic inputs and pin buffers
+   * - ramp half of the DAC, into the ramp and the dump
+     - 3.5 uA
+   * - comparator idle (bias dump, trickle, tail at a tenth)
+     - 0.3 uA
+   * - logic inputs and pin buffers
      - about 0.1 uA
    * - total, top bench
-     - 13.56 uA
+     - 17.32 uA
 
 The loops carry more than in the first design (5.4 uA) because loop B's
 current rose with K, and the start-up's threshold pilot and sink draw about
-0.13 uA.
+0.13 uA. During a background search the comparator's preamp adds about
+1.6 uA (18.9 uA at tt in the background bench).
 
 Run time
 --------

@@ -88,7 +88,7 @@ whose first two findings were confirmed on the transistors.
        3.7 uA was always counted.
      - top bench ``idd_ua``; trim bench figure ``iramp_bits_off_na`` (the
        ramp half's bits stay off iramp with cal_en low); logic bench checks
-       the 128-cycle settle
+       the settle before done, now 16 cycles because pg no longer moves
    * - R1
      - From a 1 ms supply ramp the core stayed at zero current (0.36 nA at
        ss, 1.62 V, 85 C and 0.33 nA at fs, 1.8 V, 27 C). The leakage of the

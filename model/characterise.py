@@ -152,7 +152,7 @@ def mismatch_deck(code):
                   f"vunit{index} unit_drain{index} 0 0.7"]
         prints.append(f'echo "unit_{index} = $&i(vunit{index})"')
     for index in range(DACS):
-        dacs += [f"xdac{index} vdd 0 pg pc {' '.join(levels)} on out{index} ramp{index} trim_dac",
+        dacs += [f"xdac{index} vdd 0 pg pc {' '.join(levels)} {' '.join(levels)} on out{index} ramp{index} trim_dac",
                  f"vout{index} out{index} 0 0.65",
                  f"vramp{index} ramp{index} 0 0.4"]
         prints += [f'echo "dac_out_{index} = $&i(vout{index})"',

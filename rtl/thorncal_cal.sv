@@ -17,7 +17,7 @@ module thorncal_cal (
   localparam int WAIT_CYCLES = 256;
   localparam int RESET_CYCLES = 2;
   localparam int RAMP_CYCLES = 16;
-  localparam int SETTLE_CYCLES = 128;
+  localparam int SETTLE_CYCLES = 16;
   localparam int BG_WAIT_CYCLES = 8;
   localparam int RELEASE_CYCLES = 2;
   localparam logic [7:0] WINDOW = 8'd12;

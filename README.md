@@ -54,7 +54,7 @@ on the output half for 256 cycles, then tests the bits from 7 down to 0 on
 the ramp half (reset 2 cycles, ramp 16, hold 1, compare 1). Each trial is the
 bits already decided with the bit under test set and all lower bits clear.
 When the search ends the output half takes the result, cal_en falls, and
-done rises 128 cycles later.
+done rises 16 cycles later.
 
 Once done is high, a level on recal starts a background search that the
 oscillators don't see. busy rises, the comparator wakes for 8 cycles, the
