@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+import recalibration
 import simulate
 import thorncal_model as model
 
@@ -235,9 +236,6 @@ SEARCH_WIRES = ["vramp", "vref", "pg", "pc", "iramp", "iu"]
 
 def search_supply(figures):
     """Supply terms of one background search from a run of the search charge deck."""
-    # imported here because it needs scipy, which the system python3 of the CI benches may lack
-    import recalibration
-
     # the deck's phases must be the logic's, or the charge belongs to another search
     for name, expected in (("wake_ns", recalibration.WAKE_TIME), ("bit_ns", recalibration.BIT_TIME)):
         if abs(value(figures, name) * 1e-9 - expected) > 5e-9:
