@@ -108,9 +108,9 @@ background search, so the clock can stop once done is high.
 .. image:: datasheet_search.png
    :alt: vramp against vref during one calibration at tt, with the trial codes
 
-One calibration of the whole circuit at tt (``make datasheet``, extracted
-core and schematic blocks), with the trial code written at each strobe. It
-ends at code 88.
+One calibration of the whole circuit at tt (``make datasheet`` on commit
+c49d0c3, extracted core and schematic blocks), with the ramp half's trial
+code written at each strobe. It ends at code 88.
 
 Background recalibration
 ------------------------
@@ -157,7 +157,7 @@ iout steps by the code's difference, one LSB being 0.27 to 0.79 % of the
 trimmed current. The ramp half's bits and the comparator's bias conduct
 between searches, so iout and vref stay still while a search runs:
 
-.. list-table:: One background search after a power-up calibration (background bench, signoff sim on commit ae65c66, extracted core, schematic blocks)
+.. list-table:: One background search after a power-up calibration (background bench, clean-clone CI run on commit c49d0c3, extracted core, schematic blocks)
    :header-rows: 1
 
    * - figure
@@ -173,17 +173,17 @@ between searches, so iout and vref stay still while a search runs:
      - 0.011
      - 0.030
    * - largest deviation of vref during the search (%)
-     - 0.037
-     - 0.028
-     - 0.068
+     - 0.035
+     - 0.027
+     - 0.067
    * - time error gathered by an oscillator over the search (ns)
-     - 0.33
-     - 0.28
-     - 0.38
-   * - supply current during the search (uA)
-     - 18.9
-     - 15.7
-     - 23.6
+     - 0.60
+     - 0.56
+     - 0.65
+   * - supply current before and during the search (uA)
+     - 17.3, 18.9
+     - 14.4, 15.7
+     - 21.7, 23.6
    * - request to busy falling (us)
      - 21.5
      - 21.5
@@ -222,8 +222,8 @@ Typical curves
 .. image:: datasheet_trim.png
    :alt: iout against trim code at three corners
 
-The three curves come from the model's block runs of ``make records``
-(model/decks/drift.sp and model/decks/dac_linearity.sp with the extracted
+The three curves come from the model's block runs of ``make records`` on
+commit c49d0c3 (model/decks/drift.sp and model/decks/dac_linearity.sp with the extracted
 core), at the wait code and at every code.
 
 Calibration model
@@ -236,7 +236,7 @@ the same corner in the same bench run. Its code agrees with the whole
 circuit's at every corner, and its Monte Carlo gives the yield at the
 slow corner.
 
-.. list-table:: Model against the whole circuit (model_check, CI run on commit d70aa89)
+.. list-table:: Model against the whole circuit (model_check, clean-clone CI run on commit c49d0c3)
    :header-rows: 1
 
    * - figure
@@ -248,9 +248,9 @@ slow corner.
      - 152, 152
      - 35, 35
    * - calibrated error, model and transistors (%)
-     - +0.063, +0.063
-     - +0.212, +0.212
-     - -0.315, -0.315
+     - +0.063, +0.062
+     - +0.212, +0.211
+     - -0.315, -0.316
    * - vref (V)
      - 0.762
      - 0.776
@@ -272,7 +272,7 @@ slow corner.
      - 39, 60
      - 43, 73
 
-.. list-table:: Model yield at slow and 1.62 V (model_yield, CI run on commit d70aa89, 20,000 dies a sample)
+.. list-table:: Model yield at slow and 1.62 V (model_yield, clean-clone CI run on commit c49d0c3, 20,000 dies a sample)
    :header-rows: 1
 
    * - temperature
@@ -283,22 +283,26 @@ slow corner.
      - comparator offset sigma (mV)
    * - -20 C, samples 1 to 3
      - 100, 100, 100
-     - 1.24, 0.88, 1.02
-     - 0.45, 0.32, 0.37
-     - 2.9 to 3.6, 0.25 to 0.37, 2.4 to 3.1
-     - 1.84, 1.13, 1.81
+     - 1.16, 1.20, 1.04
+     - 0.42, 0.45, 0.38
+     - 2.9 to 3.6, 0.26 to 0.31, 1.8 to 2.4
+     - 2.03, 2.44, 1.39
    * - 85 C, samples 1 to 3
      - 100, 100, 100
-     - 1.13, 0.85, 0.96
-     - 0.41, 0.30, 0.35
-     - 2.5 to 3.0, 0.19 to 0.30, 2.4 to 3.1
-     - 1.95, 1.14, 1.81
+     - 1.09, 1.14, 0.94
+     - 0.40, 0.42, 0.34
+     - 2.5 to 3.0, 0.21 to 0.26, 1.8 to 2.4
+     - 2.12, 2.41, 1.35
+
+With no die of 20,000 outside ±3 %, the one-sided 95 % lower confidence
+bound on the yield (Clopper-Pearson, from scipy) is 99.985 % in each
+sample.
 
 The sigmas come from separate instances in each sample's own run (64 DAC
 units, 12 DACs, 8 cores and 8 comparators), so they vary from sample to
-sample. The 100,000-die record of ``make records`` gave 100 % at both
-temperatures, with a 99.99th percentile of 1.29 to 1.81 % and a worst die
-of 1.52 to 2.10 %.
+sample. The 100,000-die record of ``make records`` on commit c49d0c3 gave
+100 % at both temperatures, with a 99.99th percentile of 1.68 to 1.83 % and
+a worst die of 1.76 to 2.27 %.
 
 After a calibration at -20, 27 or 85 C, the error of an oscillator made of
 iout, a matching capacitor and vref stays within 0.24 % at tt, 0.81 % at
@@ -371,6 +375,10 @@ that no row holds.
   cost 3.8 uA of the supply current at tt. Holding the output half and iu
   on gate lines of their own would save it, at the cost of a redrawn core
   and a wait of about 32 us in each search.
+* At ff, 1.62 V, 85 C with R and C low (outside the three signed-off
+  corners), a background search moves iout by -0.129 % for about 100 ns at
+  the end of bit 7's ramp, where the trial 0x80 ramps vramp to 1.21 V.
+  Every other crossing stays within 0.04 % (design notes, crossings).
 * A background search moves iout by one whole step when the code moves,
   0.27 to 0.79 % of the current per code. The window rule bounds a single
   search's move at 12 codes unless a second search agrees.

@@ -599,6 +599,62 @@ bench's settling error is 0.0005 to 0.15 % at the crossings and 0.76 % at
 the slow corner itself, the thinnest margin of the start-up rows (startup
 bench, extracted core).
 
+Crossings of the background recalibration
+   The cal_en step, startup and background benches were run once more at
+   the seven crossings on commit c49d0c3 (``make`` of their
+   build/crossings targets, extracted core, schematic blocks, no mismatch).
+   The code after a background search equalled the power-up code at every
+   crossing. The largest deviations, in percent:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - ss, 1.62 V, -20 C, R C high
+        - ff, 1.62 V, 85 C, R C low
+        - ss, 1.62 V, -20 C, R C low
+        - ff, 1.98 V, 85 C, R C high
+        - sf, 1.8 V, 27 C
+        - fs, 1.8 V, 27 C
+        - ss, 1.62 V, 85 C, R C high
+      * - cal_en step, iout and vref
+        - 0.003, 0.021
+        - 0.002, 0.035
+        - 0.007, 0.026
+        - 0.003, 0.028
+        - 0.003, 0.028
+        - 0.003, 0.026
+        - 0.002, 0.027
+      * - background search, iout and vref
+        - 0.011, 0.027
+        - 0.129, 0.066
+        - 0.037, 0.055
+        - 0.025, 0.031
+        - 0.007, 0.041
+        - 0.035, 0.030
+        - 0.011, 0.029
+      * - settling error after a 10 us ramp
+        - 0.80
+        - 0.00
+        - 0.12
+        - 0.01
+        - 0.02
+        - 0.02
+        - 0.08
+
+   At ff, 1.62 V, 85 C with R and C low, iout moves by −0.129 % for about
+   100 ns at the end of bit 7's ramp, against the ±0.1 % of the signed-off
+   corners. There the trial 0x80 ramps vramp to 1.21 V, so iramp's node
+   rises past where the ramp half's units stay saturated, and the units'
+   gate charge moves pg when the run switch drops the node again. pc and the
+   output half's filtered cascode gate move by about 1 mV. Two attempts did
+   not mend it (plain ngspice runs of the background bench's netlist there):
+   the ramp half's cascode gate behind its own 408 kohm gave 0.176 %, and
+   the output half's cascode gate behind 816 kohm gave 0.118 %. Both were
+   left out. The time error gathered over that search is 0.66 ns, as at
+   the other crossings, because the deviation lasts about 100 ns. The case
+   stays listed here and in the datasheet's known limits.
+
 Model
 -----
 
@@ -683,9 +739,9 @@ Fault aimed at the model
 
 Long records
    ``make -j 4 records`` runs what is too long for CI, through
-   benches/records.toml (extracted core, schematic blocks), on the working
-   tree of the commit that adds this note. Every run passed, and the figures
-   are these.
+   benches/records.toml (extracted core, schematic blocks). The figures
+   below are from its run on commit c49d0c3, with the background
+   recalibration's DAC and comparator. Every run passed.
 
    .. list-table::
       :header-rows: 1
@@ -707,13 +763,17 @@ Long records
         - 0.002
         - 0.002
       * - three mismatch samples at tt, largest DNL and INL of iout (LSB)
-        - 0.30 to 0.90, 0.29 to 0.62
+        - 0.45 to 0.89, 0.33 to 0.63
         -
         -
       * - worst error from -20 to 85 C after a calibration at -20, 27 and 85 C (%)
         - 0.24, 0.24, 0.24
         - 0.81, 0.43, 0.57
         - 0.98, 0.45, 0.45
+      * - recalibration: charge of one search (pC), static current (uA)
+        - 33.4, 17.25
+        - 28.1, 14.31
+        - 41.1, 21.53
 
    Every code of both halves was monotonic in every run, with and without
    mismatch. The mismatch samples' sum of bits is not compared, because the
@@ -722,11 +782,13 @@ Long records
    and vref, which the crystal no longer corrects, and the model leaves out
    the capacitor's own drift (the kit's MIM model has none). The 100,000-die
    yield at slow and 1.62 V (two mismatch samples for the sigmas at each
-   temperature) gave 100 % within ±3 % at -20 and 85 C. The 99th
-   percentile of the error was 0.86 to 1.23 %, the 99.99th 1.29 to 1.81 %,
-   the worst die 1.52 to 2.10 %, and the error's sigma 0.30 to 0.46 %.
-   One traced calibration at tt (datasheet_search) ended at code 88 with
-   +0.063 %.
+   temperature) gave 100 % within ±3 % at -20 and 85 C, with a one-sided
+   95 % lower bound of 99.997 %. The 99th percentile of the error was 1.10
+   to 1.22 %, the 99.99th 1.68 to 1.83 %, the worst die 1.76 to 2.27 %, and
+   the error's sigma 0.40 to 0.45 %. One traced calibration at tt
+   (datasheet_search) ended at code 88 with +0.062 %. The recalibration
+   record's tables of average current and recalibration period are in the
+   datasheet.
 
 Background recalibration
 ------------------------
@@ -749,12 +811,12 @@ Choice of the scheme
    settle after the ramp half turns on, as the power-up's 256 cycles do.
    The scheme built keeps the ramp half and the comparator's bias
    conducting between searches, so pg and pc carry the same load at all
-   times. It costs 3.7 uA of static current at tt (13.56 to 17.29 uA after
+   times. It costs 3.8 uA of static current at tt (13.56 to 17.32 uA after
    calibration) and no wait for pg. The comparator's bias is within 0.5 mV
    of its final level 0.67 to 0.75 us after cal_en rises (cal_en_step bench
    at the three corners), so the search waits 8 cycles (1 us) before bit 7's
    reset, and busy is high for 21.5 us from the request. At periods of a
-   second or more, holding the lines would save about 3.7 uA on average
+   second or more, holding the lines would save about 3.8 uA on average
    against the built scheme's 17.3 uA, so it stays the option for a later
    release that must run at lower current.
 
@@ -806,9 +868,8 @@ Attempts
 
 Results
    The background bench powers up and calibrates the whole circuit, raises
-   recal 1 us after done and lowers it once busy has risen. Figures from
-   ``signoff sim`` of the bench at each corner on commit ae65c66 with the
-   logic of a960b11 (extracted core, schematic blocks):
+   recal 3 us after done and lowers it once busy has risen. Figures from the
+   clean-clone CI run on commit c49d0c3 (extracted core, schematic blocks):
 
    .. list-table::
       :header-rows: 1
@@ -826,22 +887,27 @@ Results
         - +0.010, −0.011
         - +0.027, −0.030
       * - vref, largest deviation (%)
-        - +0.037, −0.027
-        - +0.028, −0.021
-        - +0.068, −0.063
+        - +0.035, −0.028
+        - +0.027, −0.022
+        - +0.067, −0.064
       * - time error gathered over the search (ns)
-        - 0.33
-        - 0.28
-        - 0.38
+        - 0.60
+        - 0.56
+        - 0.65
       * - supply current held and during the search (uA)
-        - 17.29, 18.92
-        - 14.33, 15.71
-        - 21.65, 23.64
+        - 17.32, 18.92
+        - 14.36, 15.71
+        - 21.69, 23.64
       * - request to busy falling (us)
         - 21.50
         - 21.50
         - 21.50
 
+   The time error is the integral of iout/iout_held − vref/vref_held from
+   the request to the code's edge, with both held values averaged over the
+   2 us before the request. Earlier runs with 0.12 us of held window gave
+   0.28 to 0.97 ns, so the figure carries the last settling of the power-up
+   as well as the search, and it stays below 3e-5 of the search's 21.5 us.
    The code did not move in these runs, so the step of iout at the code's
    edge reads below 0.001 %. A move of one code steps iout by one LSB of the
    output half, 0.27 to 0.79 % of the trimmed current. The cal_en step bench
@@ -860,6 +926,15 @@ Settle before done
    16 cycles against +0.0627 % with 128, at the same code. Every
    whole-circuit run is 14 us shorter, which saves about 15 % of its CPU
    time.
+
+Comparator offset after the bias change
+   The comparator's 30 mismatch samples read 2.18, 2.10 and 2.26 mV of
+   sigma at tt, slow and fast in the CI run on commit c49d0c3, against 1.94,
+   1.85 and 2.02 mV before. The enabled comparator carries the same 100 nA
+   of bias as before, but the dumped bias units and the trickle unit
+   changed its device list, and so the draws of every sample. A sigma taken
+   from 30 samples has a spread of about 13 % of its own, and the row's
+   limit is 3 mV.
 
 Supply current
 --------------
@@ -906,47 +981,50 @@ current rose with K, and the start-up's threshold pilot and sink draw about
 Run time
 --------
 
-``.ci/run`` on a clean clone with an empty HOME took 27 min 9 s of wall
-time on 8 cores (commit d70aa89), with 149 CPU minutes. The set-up (the
-Python environment, the logic for d_cosim, the layout and its
-extraction, and pytest) took about 5 minutes, and signoff/core.toml about
-1 minute. The spec check of signoff/thorncal.toml took 1188 s. Most of it
-is the whole circuit: 21 calibrations of about 300 s of CPU each on the
-extracted core (three nominal ones, fifteen of the cal_error_mismatch
-row and one in each model_check run). The last clean-clone run, on commit
-9f33d60 after the documents and a refactor of the yield bench, took
-24 min 42 s with 133 CPU minutes, 164 pytest cases passed, and both
-configurations ended with SIGNOFF PASS. After a last tidying of the make
-rules and the model's block runs, commit b8da481 gave the same verdicts in
-25 min 56 s. The model benches took:
+``.ci/run`` on a clean clone with an empty HOME took 22 min 3 s of wall
+time on 8 cores (commit c49d0c3). The set-up (the Python environment, the
+logic for d_cosim, the layout and its extraction, and pytest with 202
+cases) and signoff/core.toml took about 1.5 minutes. The spec check of
+signoff/thorncal.toml took 963 s with 119 CPU minutes of simulation, and
+its four planted faults 283 s. Most of the spec check is the whole circuit:
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - wall time a run
+     - CPU minutes
+   * - top (three nominal, fifteen cal_error_mismatch samples)
+     - 18
+     - 60.2
+   * - comp (30 samples a corner)
+     - 90
+     - 15.7
+   * - background (power-up, then one background search)
+     - 3
+     - 13.5
    * - model_check (blocks, drift, whole circuit)
-     - 3 corners
-     - 309 to 348 s
-   * - model_yield (blocks with mismatch off, 8 comparators, 64 units, 12 DACs, 8 cores)
-     - slow, 2 temperatures, 3 samples
-     - 107 to 154 s
-   * - logic
-     - 1
-     - 4 s
+     - 3
+     - 12.4
+   * - model_yield (blocks with mismatch off, instances, Monte Carlo)
+     - 6
+     - 9.3
    * - flow (three threads)
      - 1
-     - 102 s
+     - 2.4
+   * - every other bench
+     - 300
+     - 5.5
 
-The three planted faults of the configuration took 352 s, most of it the
-six model_yield runs of the comparator-pair fault, which overlap the spec
-check's last calibrations. The previous landing's CI took 17 min 55 s
-(commit b96e53c); the model benches, the flow and the fault aimed at the
-model added about 9 minutes. Magic's extraction has about 1,500 fingers,
-and with them a single calibration ran past the bench's 10 minutes, so the
-benches simulate the extraction with the parallel fingers merged into m and
-mult (``make extracted``), which gives the same core figures.
+The CPU minutes are the spans of each run's folder in that run. An earlier
+clean-clone run on commit 3a08827, with the 128-cycle settle and a mismatch
+deck that still gave the DAC one code (so model_yield failed at once), took
+26 min 24 s, with 21 min 12 s of spec check. Cutting the settle before done
+to 16 cycles shortened every whole-circuit run by 14 us, from 4.6 to
+3.3 CPU minutes for the top bench. The background bench runs the whole
+circuit for 95 us. A separate run of that length costs about 4.5 CPU
+minutes a corner, against the 6 to 7 minutes of a 150 us run, and it stands
+beside the fifteen mismatch samples of the top bench in the schedule.
 
 Release
 -------

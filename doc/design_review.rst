@@ -84,7 +84,7 @@ whose first two findings were confirmed on the transistors.
        both opened, and done rose 128 cycles after cal_en fell. BR-1 then
        showed that switching the ramp half on and off moves iout, so the
        ramp half now conducts between searches by design and its cost is
-       counted in the supply budget (3.7 uA more at tt). The iout half's
+       counted in the supply budget (3.8 uA more at tt). The iout half's
        3.7 uA was always counted.
      - top bench ``idd_ua``; trim bench figure ``iramp_bits_off_na`` (the
        ramp half's bits stay off iramp with cal_en low); logic bench checks

@@ -63,12 +63,12 @@ and the output half takes the new code on one edge, 170 cycles after the
 request was taken. A result more than 12 codes from the held one needs a
 second, agreeing search. The ramp half's bits and the comparator's bias
 conduct between searches, so pg and pc carry the same load whether a search
-runs or not, at a cost of 3.7 uA of supply current.
+runs or not, at a cost of 3.8 uA of supply current.
 
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` on commit
-d70aa89 (`signoff run` on signoff/thorncal.toml and signoff/core.toml). The
+c49d0c3 (`signoff run` on signoff/thorncal.toml and signoff/core.toml). The
 core (start-up and current generator) is simulated from its extracted layout
 in every bench, with Magic's wiring capacitance. The other blocks are
 schematics with estimated wire loads. The column "netlist" says which:
@@ -80,35 +80,38 @@ and fast (ff, 1.98 V, 85 C, res and cap low).
 | figure | limit | netlist | tt | slow | fast |
 |---|---|---|---|---|---|
 | calibrated error, whole circuit (%) | within ±3 | extracted core + schematic | +0.06 | +0.21 | -0.32 |
-| calibrated error, 5 mismatch samples (%), own row | within ±3 | extracted core + schematic | -0.88 to +0.40 | -0.59 to +0.46 | -1.21 to -0.04 |
+| calibrated error, 5 mismatch samples (%), own row | within ±3 | extracted core + schematic | -0.21 to +0.22 | -0.22 to +0.62 | -0.33 to +0.21 |
 | final trim code | | extracted core + schematic | 88 | 152 | 35 |
-| supply current after calibration (uA) | at most 25 at tt | extracted core + schematic | 13.56 | | |
+| supply current after calibration (uA) | at most 25 at tt | extracted core + schematic | 17.32 | | |
 | untrimmed current, 20 samples at -20 and 85 C (uA) | 1.4 to 2.6 | extracted core | 1.82 to 1.95 | 1.58 to 1.71 | 2.16 to 2.30 |
 | box drift of the core current, -20 to 85 C (ppm/C) | at most 250 | extracted core + vgen | 19 | 38 | 43 |
 | the same, worst of 20 mismatch samples (ppm/C) | at most 250 | extracted core + vgen | 68 | 69 | 102 |
 | box drift of I/Vref (ppm/C) | stretch, at most 500 | extracted core + vgen | 19 | 60 | 73 |
 | line sensitivity, 1.62 to 1.98 V (%/V) | at most 2 | extracted core | 0.49 | 0.59 | 0.41 |
 | loop gain of the core's loops, -20 and 85 C (dB) | at most -3 | extracted core | -5.4, -9.1 | -5.7, -9.3 | -5.2, -8.8 |
-| current error 20 us after a 10 us supply ramp (%) | at most 1 | extracted core + schematic | 0.015 | 0.65 | 0.000 |
+| current error 20 us after a 10 us supply ramp (%) | at most 1 | extracted core + schematic | 0.018 | 0.80 | 0.000 |
 | output current after a 10 us supply ramp (uA), own row | 1.4 to 2.6 | extracted core + schematic | 1.88 | 1.64 | 2.22 |
 | output current 20 us after a 1 ms supply ramp, -20 and 85 C (uA) | 1.4 to 2.6 | extracted core + schematic | 1.88, 1.88 | 1.64, 1.64 | 2.23, 2.22 |
 | start-up current once both loops run (nA) | at most 20 | extracted core + schematic | 0.009 | 0.008 | 0.012 |
 | Vref (V) | 0.70 to 0.86 | extracted core + schematic | 0.762 | 0.776 | 0.756 |
 | trim ratio at code 0 | at most 0.6 | extracted core + schematic | 0.575 | 0.575 | 0.575 |
 | trim ratio at code 255 | at least 1.8 | extracted core + schematic | 1.850 | 1.850 | 1.850 |
-| comparator offset, sigma of 30 samples (mV) | at most 3 | schematic | 1.94 | 1.85 | 2.02 |
+| comparator offset, sigma of 30 samples (mV) | at most 3 | schematic | 2.18 | 2.10 | 2.26 |
 | capacitance on vramp beyond the MIM (fF), own row | at most 40 | extracted core + schematic | 35.2 | 34.8 | 35.9 |
 | charge at ramp start and stop (fC), own rows | within ±5.85 | extracted core + schematic | -4.40, 1.64 | -4.60, 2.34 | -4.54, 1.35 |
 | iramp over iout below vref, own rows (fast also at 1.62 V) | 0.998 to 1.002 | extracted core + schematic | 0.99975 | 0.99957 | 0.99989, 0.99984 |
 | vramp left after two cycles of reset (mV), own row | at most 1 | extracted core + schematic | 0.0003 | 0.0003 | 0.0004 |
-| iramp half with cal_en low (nA), own row | at most 20 | extracted core + schematic | 0.04 | 0.01 | 0.15 |
+| ramp half's bits into iramp with cal_en low (nA), own row | at most 20 | extracted core + schematic | -0.001 | -0.000 | -0.004 |
+| iout and vref after cal_en steps with the code held, largest deviation (%), own rows | at most 0.1 | extracted core + schematic | 0.003, 0.027 | 0.003, 0.021 | 0.002, 0.035 |
+| background search: code against the power-up code (LSB), own row | at most 1 | extracted core + schematic | 0 (88) | 0 (152) | 0 (35) |
+| background search: iout and vref, largest deviation (%), own rows | at most 0.1 | extracted core + schematic | 0.015, 0.035 | 0.011, 0.027 | 0.030, 0.067 |
 | model's final code against the transistors' (LSB) | at most 1 | model | 0 (code 88) | 0 (code 152) | 0 (code 35) |
-| model's yield within ±3 %, 1.62 V, -20 and 85 C, 3 samples each (%) | at least 99 | model | | 100 (99th percentile of the error 0.85 to 1.24 %) | |
+| model's yield within ±3 %, 1.62 V, -20 and 85 C, 3 samples each (%) | at least 99 | model | | 100 (99th percentile of the error 0.94 to 1.20 %, 95 % lower bound 99.985) | |
 | logic bench failures and unknown outputs after reset | 0 | RTL in Icarus | 0, 0 | | |
-| worst setup and hold slack over slow and fast Liberty (ns), routed violations | at least 0, 0 | routed logic | 71.84, 0.105, 0 | | |
+| worst setup and hold slack over slow and fast Liberty (ns), routed violations | at least 0, 0 | routed logic | 65.66, 0.112, 0 | | |
 
-The own rows come from the calibrated-error budget and the start-up's
-repair. The ramp half holds 1.5 units more than the output half, which
+The own rows come from the calibrated-error budget, the start-up's repair
+and the background recalibration. The ramp half holds 1.5 units more than the output half, which
 centres the quantisation and the parasitic on vramp, so the calibrated
 error falls on both sides of zero. The final codes come from the top
 bench's own `code` figure in the same run. The crossings of the ranges
