@@ -982,7 +982,9 @@ Run time
 --------
 
 ``.ci/run`` on a clean clone with an empty HOME took 22 min 3 s of wall
-time on 8 cores (commit c49d0c3). The set-up (the Python environment, the
+time on 8 cores (commit c49d0c3). The run on commit 554b338, which changes
+documents and moves one import, gave the same values in every row in
+22 min 8 s. The set-up (the Python environment, the
 logic for d_cosim, the layout and its extraction, and pytest with 202
 cases) and signoff/core.toml took about 1.5 minutes. The spec check of
 signoff/thorncal.toml took 963 s with 119 CPU minutes of simulation, and
