@@ -85,10 +85,6 @@ def search_trace(folder, header, netlist):
     return {"code": figures["code"], "cal_error_pct": figures["cal_error_pct"]}
 
 
-def label(number):
-    return f"{number:g}".replace(".", "p")
-
-
 def background(folder, header, netlist):
     """Average supply current against the recalibration period, and the period that holds each error bound."""
     corner = characterise.run_corner(folder, header, netlist)
@@ -109,7 +105,7 @@ def background(folder, header, netlist):
     # a bound that every move within the range holds has no period to print
     for (bound, rate), period in recalibration.period_table(drift).items():
         if np.isfinite(period):
-            figures[f"period_{label(100 * bound)}pct_rate{label(rate)}_min"] = period / 60
+            figures[recalibration.period_figure(bound, rate)] = period / 60
     return figures
 
 

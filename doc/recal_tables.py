@@ -12,9 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import recalibration  # noqa: E402
+import simulate  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast"]
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class RecordError(Exception):
@@ -30,18 +30,13 @@ def record_log(folder, corner):
 
 
 def figures(log):
-    found = {}
-    for line in Path(log).read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            number = float(match.group(2))
-        except ValueError:
-            raise RecordError(f"unparsed figure in {log}: {line.strip()}")
+    try:
+        found = simulate.figures(Path(log).read_text())
+    except simulate.SimulationError as error:
+        raise RecordError(f"{log}: {error}")
+    for name, number in found.items():
         if not math.isfinite(number):
-            raise RecordError(f"{match.group(1)} is not finite in {log}")
-        found[match.group(1)] = number
+            raise RecordError(f"{name} is not finite in {log}")
     return found
 
 
@@ -51,15 +46,11 @@ def need(record, name, corner):
     return record[name]
 
 
-def label(number):
-    return f"{number:g}".replace(".", "p")
-
-
 def period_text(record, corner, bound, rate):
     """Minutes that hold the bound, or any period when every move within the range holds it."""
     if need(record, "error_range_pct", corner) <= 100 * bound:
         return "any"
-    minutes = need(record, f"period_{label(100 * bound)}pct_rate{label(rate)}_min", corner)
+    minutes = need(record, recalibration.period_figure(bound, rate), corner)
     return f"{minutes:.3g}"
 
 

@@ -97,6 +97,13 @@ class Drift:
         return times, np.array(errors)
 
 
+def period_figure(bound, rate):
+    """Name of the record's figure that holds the period for a bound and rate, in minutes."""
+    def label(number):
+        return f"{number:g}".replace(".", "p")
+    return f"period_{label(100 * bound)}pct_rate{label(rate)}_min"
+
+
 def period_table(drift):
     """Longest period in s for each bound and rate."""
     return {(bound, rate): drift.longest_period(rate, bound) for bound in BOUNDS for rate in RATES}
