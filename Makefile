@@ -27,17 +27,23 @@ loops: venv
 drift-terms: venv
 	$(PYTHON) sizing/drift_terms.py
 
+# every drawn block, each by its own script in layout/, with its own configuration signoff/BLOCK.toml
+BLOCKS := core vgen trim_dac ramp comp
+DRAWN := $(filter $(BLOCKS),$(basename $(notdir $(wildcard layout/*.py))))
+
 layout: venv
-	$(PYTHON) layout/core.py build/layout/core.gds
+	@set -e; for block in $(DRAWN); do $(PYTHON) layout/$$block.py build/layout/$$block.gds; done
 
-# the benches simulate the extraction with parallel fingers merged
+# the benches simulate each extraction with its parallel fingers merged
 extracted: layout
-	signoff extract signoff/core.toml core
-	$(PYTHON) layout/parallel.py build/extracted/core.spice build/extracted/core_merged.spice
+	@set -e; for block in $(DRAWN); do \
+	  signoff extract signoff/$$block.toml $$block; \
+	  $(PYTHON) layout/parallel.py build/extracted/$$block.spice build/extracted/$${block}_merged.spice; \
+	done
 
-# the committed picture, redrawn by hand after a layout change
+# the committed pictures, redrawn by hand after a layout change
 layout-picture: layout
-	$(PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png
+	@set -e; for block in $(DRAWN); do $(PYTHON) layout/plot.py build/layout/$$block.gds doc/$${block}_layout.png; done
 
 FLOW_GDS := build/flow/results/sky130hd/thorncal_cal/base/6_final.gds
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generates the picture of the drawn core (doc/core_layout.png) from its GDS."""
+"""Generates the picture of a drawn block (doc/BLOCK_layout.png) from its GDS."""
 import sys
 
 import gdstk
@@ -34,7 +34,7 @@ def main(source, picture):
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
-    axes.set_title(f"core, {x1 - x0:.0f} x {y1 - y0:.0f} um")
+    axes.set_title(f"{cell.name}, {x1 - x0:.0f} x {y1 - y0:.0f} um")
     figure.tight_layout()
     figure.savefig(picture, dpi=110)
 
