@@ -45,21 +45,23 @@ def contacts(cell, x, y0, y1, base):
 
 
 def via1(cell, x, y):
+    # a 0.32 um met2 pad, since 0.3 misses m2.5 where no track continues it
     square(cell, "via1", x, y, 0.075)
     rect(cell, "met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    rect(cell, "met2", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect(cell, "met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
 
 
 def via2(cell, x, y):
+    # 0.5 um pads meet met3's minimum area where the via stands alone
     square(cell, "via2", x, y, 0.1)
     rect(cell, "met2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    rect(cell, "met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    rect(cell, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
 def via3(cell, x, y):
     square(cell, "via3", x, y, 0.1)
-    rect(cell, "met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    rect(cell, "met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    rect(cell, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    rect(cell, "met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
 def ring(cell, x0, y0, x1, y1, kind):

@@ -21,9 +21,4 @@ xrs vramp rstp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 
 * ramp capacitor
 xc vramp vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4 mult=4 $ 25 x 25 um effective, 2 fF/um^2, 1.25 pF each
-
-* wire estimates
-* iramp from the dac and vramp to the comparator are counted at the top level
-cwvramp vramp vss 8f $ vramp joins the four capacitor plates, the reset switch and the run switch
-cwiin iin vss 5f $ iin runs between the two steering switches
 .ends ramp

@@ -135,3 +135,26 @@ def test_startup_slow_reads_after_the_ramp(tmp_path):
 def test_startup_slow_dead_core(tmp_path):
     figures, _ = measure("startup_slow", "startup_slow_dead.sp", tmp_path)
     assert figures["iout_ua"] == pytest.approx(3.6e-4, rel=1e-3)
+
+
+def test_ramp_cell_capacitance(tmp_path):
+    figures, _ = measure("ramp_cell", "ramp_cell_known.sp", tmp_path)
+    assert figures["c_pf"] == pytest.approx(5.0, rel=2e-3)
+    assert figures["parasitic_ff"] == pytest.approx(60, abs=2)
+    assert figures["reset_residual_mv"] == pytest.approx(0, abs=1e-3)
+
+
+def test_ramp_cell_without_a_ramp_gives_no_capacitance(tmp_path):
+    figures, log = measure("ramp_cell", "ramp_cell_stuck.sp", tmp_path)
+    assert_refused(figures, log, "c_pf", "parasitic_ff")
+
+
+def test_trim_dac_cell_span_and_halves(tmp_path):
+    figures, _ = measure("trim_dac_cell", "trim_dac_cell_known.sp", tmp_path)
+    assert figures["ratio_255_0"] == pytest.approx(370 / 115, rel=1e-4)
+    assert figures["iramp_over_iout_85"] == pytest.approx(201.5 / 200, rel=1e-4)
+
+
+def test_trim_dac_cell_without_output_gives_no_span(tmp_path):
+    figures, log = measure("trim_dac_cell", "trim_dac_cell_dead.sp", tmp_path)
+    assert_refused(figures, log, "ratio_255_0")
