@@ -24,7 +24,7 @@ TRACK = 0.6         # met2 track pitch
 BUS = 1.0           # met3 bus pitch
 RING_MARGIN = 1.2   # guard ring to anything inside
 
-# differential nets in bus order from the far side, and the inputs, which are strapped beside their rows
+# differential nets in bus order from the far side, and the inputs, which are joined between their rows
 PAIRS = [("set", "reset"), ("drain_n", "drain_p"), ("pre_n", "pre_p"), ("set_drain", "reset_drain"), ("set_b", "reset_b")]
 INPUTS = ("inp", "inn")
 SWAP = {name: partner for first, second in PAIRS + [INPUTS] for name, partner in ((first, second), (second, first))}
@@ -223,14 +223,21 @@ def buses(x, order, names):
             shapes.label(cell, name, (x0 + x1) / 2, y, "met2")
 
 
-def strap(net, x):
-    """met1 down the ring margin joining a net's tracks, in place of a bus column"""
-    # vramp's load counts in the ramp's error budget, so the inputs keep off the bus
-    ys = sorted(y for name, y in tracks if name == net)
-    rect("met1", x - 0.13, ys[0] - 0.16, x + 0.13, ys[-1] + 0.16)
-    for y in ys:
-        square("via1", x, y, 0.075)
-        tracks[(net, y)][0] = min(tracks[(net, y)][0], x - 0.3)
+def bridge():
+    """each input's two tracks joined between the input pair's gates, every input track run across both joins"""
+    # the inputs reach only their gates, because vramp's load counts in the ramp's error budget
+    # each join crosses one track of the other input, which keeps inp and inn equal
+    keys = [key for key in tracks if key[0] in INPUTS]
+    centre = sum(sum(tracks[key]) / 2 for key in keys) / len(keys)
+    joins = {net: centre + (index - 0.5) * 0.5 for index, net in enumerate(INPUTS)}
+    for net, x in joins.items():
+        ys = sorted(y for name, y in keys if name == net)
+        rect("met1", x - 0.13, ys[0] - 0.16, x + 0.13, ys[-1] + 0.16)
+        for y in ys:
+            square("via1", x, y, 0.075)
+    for key in keys:
+        span = tracks[key]
+        span[0], span[1] = min(span[0], min(joins.values()) - 0.3), max(span[1], max(joins.values()) + 0.3)
 
 
 def dummy(net, length, width):
@@ -381,8 +388,7 @@ def main(path):
     y, _ = group(x, y + 4 * TRACK + 1.0, preamp(), "p", "vss")
     group(x, y + 3.0, bias(), "n", "vdd")
     prune()
-    for index, net in enumerate(INPUTS):
-        strap(net, x + 0.75 + index * 0.4)
+    bridge()
     order = bus_order()
     bus = -2.0 - (len(order) - 1) * BUS
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).parent))
+import shapes  # noqa: E402
 from shapes import contacts, label, rect, ring, snap, square  # noqa: E402
 
 PLATE = 24.85
@@ -27,16 +28,11 @@ vramp = []          # drain columns of the two switches
 
 
 def via1(x, y):
-    # met2 wider than in shapes.via1, which misses m2.5 where no track continues the pad
-    square(cell, "via1", x, y, 0.075)
-    rect(cell, "met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    rect(cell, "met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    shapes.via1(cell, x, y)
 
 
 def via2(x, y):
-    square(cell, "via2", x, y, 0.1)
-    rect(cell, "met2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    rect(cell, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    shapes.via2(cell, x, y)
 
 
 def via3(x, y):
@@ -55,7 +51,7 @@ def connect(net, x, y0, y1):
 
 
 def row(x, y, kind, islands):
-    """diffusion islands with shared source and drain, bottoms at y unless an island gives its top; returns the right edge"""
+    """diffusion islands with shared source and drain, bottoms at y unless given tops; returns the right edge"""
     plus = "nsdm" if kind == "n" else "psdm"
     left = x
     base = highest = y
@@ -67,8 +63,8 @@ def row(x, y, kind, islands):
         step = SHORT_SD if short else SD
         for item in items:
             if item == "vramp":
-                # vramp is contacted over the lowest micron only, because a full column beside the run switch's
-                # gate couples runb onto vramp (about 0.06 fF/um) and adds charge at both ends of the ramp
+                # vramp is contacted over its lowest half micron only, because a full column beside the run
+                # switch's gate couples runb onto vramp (about 0.04 fF/um) and adds charge at both ends of the ramp
                 contacts(cell, x + step / 2, y, y + min(width, VRAMP_CONTACT), "diff")
                 vramp.append(x + step / 2)
                 x += step
@@ -131,8 +127,8 @@ def plates(left, bottom):
 
 def main(path):
     # nmos: rst and run inverters, then the reset switch with vramp at the right end
-    # the inverters stand just under the track band, so that each gate column runs beside its drain
-    # column for about a micron rather than five: that coupling from input to output slows the run edges
+    # the inverters stand just under the track band to keep each gate column short beside its drain column,
+    # since that coupling from input to output slows the run edges and shows as charge at the ramp's ends
     nmos = [(0.42, ["rstb", ("rst", 0.15), "vss", ("rstb", 0.15), "rstp"], INVERTER_TOP),
             (0.42, ["runb", ("run", 0.15), "vss", ("runb", 0.15), "runp"], INVERTER_TOP),
             (1.0, ["vss", ("rstp", 0.5), "vramp"])]
@@ -142,8 +138,8 @@ def main(path):
             (0.84, ["runb", ("run", 0.25), "vdd", ("runb", 0.25), "runp"], INVERTER_TOP)]
 
     # sources fall to the band below, gates and drains rise to the band above
-    # the control tracks are grouped by the way they swing when run rises and rst falls, and a vss shield
-    # parts the two groups: a neighbour swinging the other way slows each edge and moves the ramp's start charge
+    # control tracks are grouped by the direction of their swing at the ramp's start, with a vss shield between
+    # the groups, because a neighbour that swings the other way slows the edge and moves the start charge
     y = 0.0
     below = ["iin", "vdd", "vss"]
     above = ["runb", "rstp", "rst", "vss", "rstb", "runp", "run"]
@@ -164,14 +160,13 @@ def main(path):
 
     # rings tapped where their own net's track crosses them
     for (name, track), span in tracks.items():
-        if name == "vss" and span is None:
+        if name == "vss":
             for x in (n_ring[0] + 0.17, n_ring[1] - 0.17):
                 square(cell, "via1", x, track, 0.075)
-            tracks[(name, track)] = [n_ring[0], p_ring[1]]
-        elif name == "vss":
-            for x in (n_ring[0] + 0.17, n_ring[1] - 0.17):
-                square(cell, "via1", x, track, 0.075)
-            span[0], span[1] = n_ring[0], max(span[1], n_ring[1])
+            if span is None:
+                tracks[(name, track)] = [n_ring[0], p_ring[1]]
+            else:
+                span[0], span[1] = n_ring[0], max(span[1], n_ring[1])
         if name == "vdd":
             for x in (p_ring[0] + 0.17, p_ring[1] - 0.17):
                 square(cell, "via1", x, track, 0.075)
