@@ -108,10 +108,20 @@ build/records/%/sim.rc: FORCE
 
 FORCE:
 
+# the drawn blocks' own configurations run on one core each beside the whole circuit's, and print after it
+BLOCK_CONFIGS := $(filter-out signoff/thorncal.toml,$(CONFIGS))
+
 test: venv all
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:"; cat signoff/pending
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  signoff run -j 1 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/thorncal.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -118,12 +118,7 @@ def ring(x0, y0, x1, y1, kind, net):
 
 
 def taps(x0, y, x1, kind):
-    """a tap stripe across a group, joined to its ring by li"""
-    rect("tap", x0, y, x1, y + 0.34)
-    rect("li", x0, y, x1, y + 0.34)
-    rect("psdm" if kind == "p" else "nsdm", x0, y - 0.125, x1, y + 0.465)
-    for index in range(int((x1 - x0 - 1.0) / 0.5)):
-        square("licon", x0 + 0.75 + index * 0.5, y + 0.17, 0.085)
+    shapes.taps(cell, x0, y, x1, kind)
 
 
 def group(x, y, plan, kind, net):

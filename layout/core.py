@@ -5,6 +5,10 @@ from pathlib import Path
 
 import gdstk
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import shapes  # noqa: E402
+from shapes import TEXT, snap  # noqa: E402
+
 # unit of the trim dac (xpgu, xiuu) and its cascode (xpgc, xiuc)
 UNIT_W, UNIT_L = 0.42, 16
 CASCODE_W, CASCODE_L = 0.5, 1
@@ -15,15 +19,6 @@ UNITS_PER_ROW = 4
 RES_W = 1
 RA_SEGMENTS, RA_L = 5, 155
 RB_SEGMENTS, RB_L = 23, 706
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-}
-TEXT = {"met2": 69, "met3": 70}   # label layers, datatype 5
 
 SD = 0.36           # contacted source or drain between gates
 GAP = 0.6           # between diffusion islands
@@ -36,33 +31,16 @@ cell = gdstk.Cell("core")
 tracks = {}         # (net, y) -> [xmin, xmax]
 
 
-def snap(value):
-    return round(value * 200) / 200
-
-
 def rect(layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                             layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
+    shapes.rect(cell, layer, x0, y0, x1, y1)
 
 
 def square(layer, x, y, half):
-    rect(layer, x - half, y - half, x + half, y + half)
+    shapes.square(cell, layer, x, y, half)
 
 
 def contacts(x, y0, y1, base):
-    """licon, li, mcon and met1 along a column from y0 to y1; returns the met1 span"""
-    count = max(1, int((y1 - y0 - 0.12 - 0.17) / 0.36) + 1)
-    first = (y0 + y1) / 2 - (count - 1) * 0.18
-    for index in range(count):
-        y = first + index * 0.36
-        square("licon", x, y, 0.085)
-        square("mcon", x, y, 0.085)
-    last = first + (count - 1) * 0.36
-    rect("li", x - 0.085, first - 0.175, x + 0.085, last + 0.175)
-    if base == "poly":
-        rect("npc", x - 0.185, first - 0.185, x + 0.185, last + 0.185)
-    rect("met1", x - 0.13, first - 0.145, x + 0.13, last + 0.145)
-    return first - 0.145, last + 0.145
+    return shapes.contacts(cell, x, y0, y1, base)
 
 
 def nearest(net, y):
@@ -120,51 +98,12 @@ def mos(x, y, kind, islands):
 
 
 def resistor(x, y, length):
-    """one res_high_po segment, body from y to y + length; returns the two met1 pad centres"""
-    half = RES_W / 2
-    rect("poly", x - half, y - 2.08, x + half, y + length + 2.08)
-    rect("polyres", x - half, y, x + half, y + length)
-    rect("psdm", x - half - 0.11, y - 2.19, x + half + 0.11, y + length + 2.19)
-    rect("npc", x - half - 0.095, y - 2.175, x + half + 0.095, y + length + 2.175)
-    rect("rpm", x - half - 0.29, y - 2.28, x + half + 0.29, y + length + 2.28)
-    slots = max(1, int((RES_W + 0.1 + 0.52) / 0.71))
-    pads = []
-    for edge, sign in ((y + length, 1), (y, -1)):
-        far = edge + sign * 2.0
-        for index in range(slots):
-            slot = x + (index - (slots - 1) / 2) * 0.71
-            rect("licon", slot - 0.095, min(edge, far), slot + 0.095, max(edge, far))
-        rect("li", x - half, min(edge - sign * 0.08, far + sign * 0.08),
-             x + half, max(edge - sign * 0.08, far + sign * 0.08))
-        columns = int((RES_W - 0.37) / 0.36) + 1
-        for column in range(columns):
-            for row in range(6):
-                square("mcon", x + (column - (columns - 1) / 2) * 0.36, edge + sign * (0.095 + row * 0.36), 0.085)
-        rect("met1", x - half + 0.05, min(edge - sign * 0.055, far + sign * 0.05),
-             x + half - 0.05, max(edge - sign * 0.055, far + sign * 0.05))
-        pads.append((x, edge + sign * 1.0))
-    return pads
+    return shapes.resistor(cell, x, y, length, RES_W)
 
 
 def ring(x0, y0, x1, y1, kind, net):
-    """tap ring with contacts and met1, tied to the net's tracks where they cross it"""
-    plus = "psdm" if kind == "p" else "nsdm"
-    sides = [(x0, y0, x1, y0 + 0.34), (x0, y1 - 0.34, x1, y1), (x0, y0, x0 + 0.34, y1), (x1 - 0.34, y0, x1, y1)]
-    for a, b, c, d in sides:
-        rect("tap", a, b, c, d)
-        rect("li", a, b, c, d)
-        rect("met1", a, b, c, d)
-        rect(plus, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
-    for index in range(int((x1 - x0 - 0.6) / 0.5) + 1):
-        for y in (y0 + 0.17, y1 - 0.17):
-            square("licon", x0 + 0.3 + index * 0.5, y, 0.085)
-            square("mcon", x0 + 0.3 + index * 0.5, y, 0.085)
-    for index in range(int((y1 - y0 - 1.2) / 0.5) + 1):
-        for x in (x0 + 0.17, x1 - 0.17):
-            square("licon", x, y0 + 0.6 + index * 0.5, 0.085)
-            square("mcon", x, y0 + 0.6 + index * 0.5, 0.085)
-    if kind == "n":
-        rect("nwell", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    """tap ring tied to the net's tracks where they cross it"""
+    shapes.ring(cell, x0, y0, x1, y1, kind)
     for (name, y), span in tracks.items():
         if name == net and y0 < y < y1 and span:
             square("via1", x0 + 0.17, y, 0.075)
@@ -172,12 +111,7 @@ def ring(x0, y0, x1, y1, kind, net):
 
 
 def taps(x0, y, x1, kind):
-    """a tap stripe across a group, joined to its ring by li, so no diffusion is far from a tap"""
-    rect("tap", x0, y, x1, y + 0.34)
-    rect("li", x0, y, x1, y + 0.34)
-    rect("psdm" if kind == "p" else "nsdm", x0, y - 0.125, x1, y + 0.465)
-    for index in range(int((x1 - x0 - 1.0) / 0.5)):
-        square("licon", x0 + 0.75 + index * 0.5, y + 0.17, 0.085)
+    shapes.taps(cell, x0, y, x1, kind)
 
 
 def group(x, y, plan, kind, net):

@@ -85,6 +85,15 @@ def ring(cell, x0, y0, x1, y1, kind):
         rect(cell, "nwell", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
 
 
+def taps(cell, x0, y, x1, kind):
+    """a tap stripe 0.34 high across a group, joined to its ring by li"""
+    rect(cell, "tap", x0, y, x1, y + 0.34)
+    rect(cell, "li", x0, y, x1, y + 0.34)
+    rect(cell, "psdm" if kind == "p" else "nsdm", x0, y - 0.125, x1, y + 0.465)
+    for index in range(int((x1 - x0 - 1.0) / 0.5)):
+        square(cell, "licon", x0 + 0.75 + index * 0.5, y + 0.17, 0.085)
+
+
 def resistor(cell, x, y, length, width):
     """one res_high_po segment, body from y to y + length; returns the met1 pad centres, top then bottom"""
     half = width / 2
