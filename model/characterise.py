@@ -89,6 +89,38 @@ def top_level_wire(net):
     raise ModelInputError(f"no wire estimate on {net} in {TOP_LEVEL.name}")
 
 
+def noise_names(netlist):
+    """Instance paths in the comparator of the input pair's device on inp and of its load segments."""
+    text = Path(netlist).read_text().lower()
+    match = re.search(r"^\.subckt comp .*?^\.ends", text, re.M | re.S)
+    if not match:
+        raise ModelInputError(f"no comparator in {Path(netlist).name}")
+    pairs, loads = [], []
+    for line in match.group(0).splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("x"):
+            continue
+        if len(words) > 5 and "nfet" in words[5] and words[2] == "inp":
+            pairs.append(words[0])
+        # the kit's fixed-width resistors wrap the plain one as x0, and dummies have both ends on vss
+        elif len(words) > 4 and words[4].startswith("sky130_fd_pr__res_high_po") and words[1:3] != ["vss", "vss"]:
+            loads.append(words[0] if words[4] == "sky130_fd_pr__res_high_po" else f"{words[0]}.x0")
+    if len(pairs) != 1 or len(loads) != 8:
+        raise ModelInputError(f"the comparator has {len(pairs)} input devices on inp and {len(loads)} load segments")
+    return pairs[0], loads
+
+
+def noise_deck(folder, netlist):
+    """The noise deck with the instance paths of this netlist's comparator."""
+    pair, loads = noise_names(netlist)
+    text = (DECKS / "comp_noise.sp").read_text()
+    text = re.sub(r"^set pair = .*$", f"set pair = {pair}", text, count=1, flags=re.M)
+    text = re.sub(r"^set loads = .*$", f"set loads = ( {' '.join(loads)} )", text, count=1, flags=re.M)
+    deck = Path(folder) / "comp_noise.sp"
+    deck.write_text(text)
+    return deck
+
+
 def run_corner(folder, header, netlist):
     """The model's terms of one corner, from block runs each in its own folder."""
     folder = Path(folder)
@@ -96,7 +128,7 @@ def run_corner(folder, header, netlist):
     # the ramp bench's deck with the top level's wire on vramp, which the comparator sees
     ramp = simulate.run(BENCHES / "ramp.sp", folder / "ramp", header, [netlist], extra=[top_level_wire("vramp")])
     comp = simulate.run(BENCHES / "comp.sp", folder / "comp", header, [netlist])
-    noise = simulate.run(DECKS / "comp_noise.sp", folder / "noise", header, [netlist])
+    noise = simulate.run(noise_deck(folder, netlist), folder / "noise", header, [netlist])
     return corner(dac, ramp, comp, noise)
 
 

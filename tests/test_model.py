@@ -266,3 +266,20 @@ def test_yield_lower_bound_by_hand():
     tail = bound ** 20 + 20 * bound ** 19 * (1 - bound)
     assert tail == pytest.approx(0.05, rel=1e-6)
     assert bound < 19 / 20
+
+
+def test_noise_names_of_the_schematic():
+    pair, loads = characterise.noise_names(ROOT / "spice" / "comp.spice")
+    assert pair == "xin_p"
+    assert loads == [f"xload_{side}{segment}" for side in "np" for segment in range(1, 5)]
+
+
+def test_noise_names_of_an_extraction():
+    pair, loads = characterise.noise_names(ROOT / "tests" / "cases" / "comp_extracted_names.spice")
+    assert pair == "x3"
+    assert loads == [f"x{index}.x0" for index in range(7, 15)]
+
+
+def test_noise_names_refuse_a_comparator_without_its_input_pair():
+    with pytest.raises(characterise.ModelInputError):
+        characterise.noise_names(ROOT / "tests" / "cases" / "comp_no_input.spice")

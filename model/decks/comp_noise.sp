@@ -22,6 +22,9 @@ xdut vdd 0 pg pc inp inn clk en out comp
 
 .control
 set num_threads=1
+* instance paths inside xdut, as the schematic names them; characterise.py sets them from the netlist it runs
+set pair = xin_p
+set loads = ( xload_n1 xload_n2 xload_n3 xload_n4 xload_p1 xload_p2 xload_p3 xload_p4 )
 * klu gives wrong .noise results
 option sparse
 * from 20 kHz, about one over the 52 us of a calibration, because slower noise holds still through one search and acts as offset
@@ -35,7 +38,7 @@ noise v(xdut.pre_p, xdut.pre_n) vinp dec 50 $&low_bound 10g 1
 setplot noise1
 let gain = onoise_spectrum/inoise_spectrum
 let preamp_gain = gain[0]
-let channel = onoise.m.xdut.xin_p.msky130_fd_pr__nfet_01v8.id^2
+let channel = onoise.m.xdut.{$pair}.msky130_fd_pr__nfet_01v8.id^2
 let points = length(frequency)
 let area = 0
 let index = 1
@@ -50,13 +53,11 @@ setplot noise2
 let preamp_gain = noise1.preamp_gain
 let noise_bandwidth_mhz = noise1.noise_bandwidth_mhz
 let noise_uv = onoise_total/preamp_gain*1e6
-let loads = 0
-foreach side n p
-  foreach segment 1 2 3 4
-    let loads = loads + onoise_total_r.xdut.xload_{$side}{$segment}.rbody^2 + onoise_total_r.xdut.xload_{$side}{$segment}.rhead^2
-  end
+let load_noise = 0
+foreach load $loads
+  let load_noise = load_noise + onoise_total_r.xdut.{$load}.rbody^2 + onoise_total_r.xdut.{$load}.rhead^2
 end
-let load_share_pct = loads/onoise_total^2*100
+let load_share_pct = load_noise/onoise_total^2*100
 echo noise_uv = $&noise_uv
 echo preamp_gain = $&preamp_gain
 echo noise_bandwidth_mhz = $&noise_bandwidth_mhz
