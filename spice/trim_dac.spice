@@ -228,34 +228,4 @@ xfilter2 filter1 filter2 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xfilter3 filter2 filter3 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xfilter4 filter3 out_pc vss sky130_fd_pr__res_high_po w=0.35 l=110
 
-* wire estimates
-* the units fill the array and every cascode and switch sits in one row along its edge, beside the ramp
-* pg and pc along the array are counted at the top level
-cwrpc pc vss 60f $ pc runs along the ramp half's cascodes
-cwopc out_pc vss 60f $ out_pc runs along the output half's cascodes
-cwdump dump vss 20f $ dump runs along the switch row
-cwen en vss 30f $ en runs along the switch row
-cwenb enb vss 30f $ enb runs along the switch row
-cwout iout vss 20f $ iout runs along the switch row
-cwramp iramp vss 20f $ iramp runs along the switch row
-
-* unit drains, from the array to the cascode row, held still by the cascodes
-cwfos fixed_out_source vss 20f
-cwfrs fixed_ramp_source vss 20f
-cwos0 out_source0 vss 20f
-cwrs0 ramp_source0 vss 20f
-cwos1 out_source1 vss 20f
-cwrs1 ramp_source1 vss 20f
-cwos2 out_source2 vss 20f
-cwrs2 ramp_source2 vss 20f
-cwos3 out_source3 vss 20f
-cwrs3 ramp_source3 vss 20f
-cwos4 out_source4 vss 20f
-cwrs4 ramp_source4 vss 20f
-cwos5 out_source5 vss 20f
-cwrs5 ramp_source5 vss 20f
-cwos6 out_source6 vss 20f
-cwrs6 ramp_source6 vss 20f
-cwos7 out_source7 vss 20f
-cwrs7 ramp_source7 vss 20f
 .ends trim_dac

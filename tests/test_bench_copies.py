@@ -15,6 +15,7 @@ def test_ramp_capacitor_copies_match():
     assert len(ramp) == 1
     assert mim_sizes("benches/top.sp") == ramp
     assert mim_sizes("benches/ramp.sp") == ramp
+    assert mim_sizes("benches/ramp_cell.sp") == ramp
 
 
 def test_size_pattern_tells_capacitors_apart():
@@ -31,5 +32,5 @@ def test_pg_wire_estimate_copies_match():
     level = pg_wire("spice/thorncal.spice")
     assert len(level) == 1
     assert pg_wire("spice/currgen.spice") == []
-    for bench in ("benches/startup.sp", "benches/trim.sp", "benches/ramp.sp"):
+    for bench in ("benches/startup.sp", "benches/trim.sp", "benches/ramp.sp", "benches/trim_dac_cell.sp"):
         assert pg_wire(bench) == level
