@@ -1,28 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the trim DAC as one flat cell on sky130.
-
-The units of both halves sit in one array. Each slot of the array holds one bit's output unit and
-ramp unit on one diffusion around a shared vdd source, each unit's cascode on its own diffusion
-beside it, so the halves alternate unit by unit along every row; every other column is mirrored,
-so each half has as many units on the left of its slots as on the right. Each bit fills whole
-rows, placed in pairs about the array's centre row (bit 3 is the centre row; the three smallest
-bits and the half unit sit in two mixed rows beside it, slot for slot symmetric), so every bit's
-centroid sits on the centre and a gradient moves both halves alike. Dummy units end the rows and
-close the array at the top and bottom; an n+ ring on vdd surrounds it.
-
-The rows go in mirrored pairs. Between the rows of a pair a band of met2 tracks carries the unit
-drains (the "sources" of the schematic), the output half's cascode drains, vdd, pg and out_pc;
-between pairs a band carries the ramp half's cascode drains and pc, each between vdd shields. So
-no wire of the ramp half, whose drains step when cal_en or a search switches them, crosses or runs
-beside a wire of the output half's path to iout. A met3 column joins each net's tracks: the output
-half's at the left, the ramp half's cascode drains at the right.
-
-The switches, the bit inverters, the ramp half's gating and the enable inverters make one row along
-the bottom edge: pfets inside the array's ring, nfets in their own p+ ring below, one cell a bit,
-each with its output side (output switches, d inverter) apart from its ramp side. The four filter
-resistors stand at the left with a dummy at each end. pg, pc and vdd enter at the left edge, where
-they are labelled on their columns.
-"""
+"""Draws the trim DAC as one flat cell on sky130."""
 import sys
 from pathlib import Path
 
@@ -49,14 +26,14 @@ SIDE_SPACE = 4.0    # a cell's output side to its ramp side
 
 cell = gdstk.Cell("trim_dac")
 tracks = {}         # (net, y) -> [xmin, xmax] or None while unused
-shields = []        # (net, y) of tracks that run the array's width between two others
+shields = []        # (net, y) of tracks drawn across the whole group
 
 
 def box(layer, x0, y0, x1, y1):
     rect(cell, layer, x0, y0, x1, y1)
 
 
-# ---------------------------------------------------------------- assignment
+# slot assignment
 
 def bit_nets(bit):
     """unit drain and cascode drain of one bit in each half, as the schematic names them"""
@@ -109,7 +86,7 @@ def assignment():
     return rows
 
 
-# ---------------------------------------------------------------- drawing engine
+# drawing engine
 
 def connect(net, x, y0, y1, track):
     """met1 from a column's contacts to a track of its net, and a via"""
@@ -255,14 +232,15 @@ def buses(columns, labels=(), stubs=()):
     extents = {}
     for net, xs in columns.items():
         found = [(y, span) for (name, y), span in tracks.items() if name == net]
-        if not found:
+        if not found and not any(stub[0] == net for stub in stubs):
             continue
         for column in xs:
             for y, span in found:
                 span[0], span[1] = min(span[0], column - 0.2), max(span[1], column + 0.2)
                 square(cell, "via2", column, y, 0.1)
             reach = [y for y, _ in found] + [y for name, x, y, _ in stubs if name == net and x == column]
-            extents[(net, column)] = [min(reach) - 0.3, max(reach) + 0.3]
+            # a column with one track alone is drawn a micron tall to meet met3's minimum area
+            extents[(net, column)] = [min(reach) - 0.3, max(max(reach) + 0.3, min(reach) + 0.7)]
     for net, column, y, far in stubs:
         square(cell, "via2", column, y, 0.1)
         box("met2", min(column - 0.2, far), y - 0.15, max(column + 0.2, far), y + 0.15)
@@ -281,32 +259,25 @@ def buses(columns, labels=(), stubs=()):
     return extents
 
 
-# ---------------------------------------------------------------- the unit array
+# unit array
 
-SLOT = 2 * (2 * SD + CASCODE_L) + 3 * SD + 2 * UNIT_L + 3 * GAP
+SLOT = 3 * SD + 2 * UNIT_L + GAP
 
 
 def slot_islands(bit, flip):
-    """the islands of one slot, left to right: a cascode, the two units on one diffusion, the other cascode; the
-    output half on the left, or on the right in a flipped column; returns them with whether it has cascodes"""
+    """the two units of a slot on one diffusion around their vdd source, the output half's at the left, or at the
+    right in a flipped column"""
     if bit == "d":
-        return [(UNIT_W, ["vdd", ("vdd", UNIT_L), "vdd", ("vdd", UNIT_L), "vdd"], "p", GAP)], False
+        return [(UNIT_W, ["vdd", ("vdd", UNIT_L), "vdd", ("vdd", UNIT_L), "vdd"], "p", GAP)]
     if bit == "h1":
         # a dummy unit and xfrh, vdd to half_mid
-        return [(UNIT_W, ["vdd", ("vdd", UNIT_L), "vdd", ("pg", UNIT_L), "half_mid"], "p", GAP)], False
+        return [(UNIT_W, ["vdd", ("vdd", UNIT_L), "vdd", ("pg", UNIT_L), "half_mid"], "p", GAP)]
     if bit == "h2":
-        # xfrt, half_mid to the fixed ramp source, and the 116th fixed ramp unit, with its cascode at the right
-        if flip:
-            raise SystemExit("h2 needs a column whose right cascode is the ramp half's")
-        return ([(UNIT_W, ["half_mid", ("pg", UNIT_L), "fixed_ramp_source", ("pg", UNIT_L), "vdd"], "p", GAP),
-                 (CASCODE_W, ["fixed_ramp_source", ("pc", CASCODE_L), "fixed_ramp_cascode"], "p", GAP)], False)
+        # xfrt, half_mid to the fixed ramp source, and the 116th fixed ramp unit
+        return [(UNIT_W, ["half_mid", ("pg", UNIT_L), "fixed_ramp_source", ("pg", UNIT_L), "vdd"], "p", GAP)]
     nets = bit_nets(bit)
-    gates = {"out": "out_pc", "ramp": "pc"}
     left, right = ("ramp", "out") if flip else ("out", "ramp")
-    (left_source, left_cascode), (right_source, right_cascode) = nets[left], nets[right]
-    return ([(CASCODE_W, [left_cascode, (gates[left], CASCODE_L), left_source], "p", GAP),
-             (UNIT_W, [left_source, ("pg", UNIT_L), "vdd", ("pg", UNIT_L), right_source], "p", GAP),
-             (CASCODE_W, [right_source, (gates[right], CASCODE_L), right_cascode], "p", GAP)], True)
+    return [(UNIT_W, [nets[left][0], ("pg", UNIT_L), "vdd", ("pg", UNIT_L), nets[right][0]], "p", GAP)]
 
 
 END = (UNIT_W, ["vdd", ("vdd", UNIT_L), "vdd"], "p", GAP)
@@ -318,78 +289,132 @@ def draw_row(x, y, bits, below, above):
     wire_diffusions(placed, y, below, above, "array")
     left = x + 2 * SD + UNIT_L + GAP
     for index, bit in enumerate(bits):
-        start = left + index * SLOT
-        islands, has_left = slot_islands(bit, index % 2 == 1)
-        skip = set()
-        if has_left:
-            placed = mos(start, y, islands, below, above, "array", SD)
-        else:
-            unit_start = start + 2 * SD + CASCODE_L + GAP
-            placed = mos(unit_start, y, islands, below, above, "array", SD)
-        # a unit drain and its cascode's source side by side: one met1 bridge, one column to the track
-        pieces = [position[:4] for _, _, positions in placed for position in positions]
-        for first, second in zip(pieces, pieces[1:]):
-            if first[0] == second[0] and 0.5 < second[1] - first[1] < 1.2:
-                box("met1", first[1] - 0.13, y + 0.1, second[1] + 0.13, y + 0.36)
-                skip.add((second[0], round(second[1], 3)))
-        wire_diffusions(placed, y, below, above, "array", skip)
-    right_start = left + len(bits) * SLOT
-    placed = mos(right_start, y, [END], below, above, "array", SD)
+        placed = mos(left + index * SLOT, y, slot_islands(bit, index % 2 == 1), below, above, "array", SD)
+        wire_diffusions(placed, y, below, above, "array")
+    placed = mos(left + len(bits) * SLOT, y, [END], below, above, "array", SD)
     wire_diffusions(placed, y, below, above, "array")
     box("psdm", x - 0.125, y - 0.125, placed[-1][1] + 0.125, y + CASCODE_W + 0.125)
     return placed[-1][1]
 
 
-def split(names):
-    """the ramp half's nets and the others"""
-    return [name for name in names if "ramp" in name], [name for name in names if "ramp" not in name]
-
-
 def row_nets(bits):
-    """the private nets of a row: its unit drains, and its cascode drains"""
-    sources, cascodes = [], []
+    """the unit drains of a row, the output half's and the ramp half's"""
+    out, ramp = [], []
     for bit in bits:
         if bit == "d":
             continue
         if bit in ("h1", "h2"):
             names = ["half_mid", "fixed_ramp_source"] if bit == "h2" else ["half_mid"]
-            sources += [name for name in names if name not in sources]
-            if bit == "h2" and "fixed_ramp_cascode" not in cascodes:
-                cascodes.append("fixed_ramp_cascode")
-            continue
-        nets = bit_nets(bit)
-        for half in ("out", "ramp"):
-            if nets[half][0] not in sources:
-                sources.append(nets[half][0])
-            if nets[half][1] not in cascodes:
-                cascodes.append(nets[half][1])
-    return sources, cascodes
+        else:
+            names = [half[0] for half in bit_nets(bit).values()]
+        for name in names:
+            group = out if "out" in name else ramp
+            if name not in group:
+                group.append(name)
+    return out, ramp
 
 
-# ---------------------------------------------------------------- the switch row
+# cascode rows
+
+NEAR, FAR = [0, 1, 3, 5, 7], ["f", 2, 4, 6]
+FINGERS = {"f": {"out": FIXED_OUT, "ramp": FIXED_OUT + 1}}
+FINGERS.update({bit: {"out": 2 ** bit, "ramp": 2 ** bit} for bit in range(8)})
+GATES = {"out": "out_pc", "ramp": "pc"}
+
+
+def cascode_island(bit, half):
+    """every cascode of one bit and half as fingers on one diffusion, unit drain and cascode drain in turn"""
+    source, drain = bit_nets(bit)[half]
+    items = [source]
+    for finger in range(FINGERS[bit][half]):
+        items += [(GATES[half], CASCODE_L), drain if finger % 2 == 0 else source]
+    return (CASCODE_W, items, "p", GAP)
+
+
+def island_width(island, sd):
+    gap = island[3]
+    return sum(gap if item is None else sd if isinstance(item, str) else item[1] for item in island[1])
+
+
+def place_groups(bits, half, targets, left, right):
+    """each bit's island centred on its switch cell's column where the row has room, in cell order"""
+    islands = [cascode_island(bit, half) for bit in bits]
+    widths = [island_width(island, SD) for island in islands]
+    xs = []
+    edge = left
+    for width, bit in zip(widths, bits):
+        xs.append(max(edge, targets[bit] - width / 2))
+        edge = xs[-1] + width + GAP
+    limit = right
+    for index in reversed(range(len(xs))):
+        xs[index] = min(xs[index], limit - widths[index])
+        limit = xs[index] - GAP
+    if xs[0] < left - 1e-6:
+        raise SystemExit(f"the {half} cascodes of bits {bits} are wider than the array")
+    return list(zip(xs, islands))
+
+
+def draw_cascodes(groups, y, below, above):
+    right = 0
+    for x, island in groups:
+        placed = mos(x, y, [island], below, above, "array", SD)
+        wire_diffusions(placed, y, below, above, "array")
+        right = max(right, placed[-1][1])
+    box("psdm", groups[0][0] - 0.125, y - 0.125, right + 0.125, y + CASCODE_W + 0.125)
+    return right
+
+
+def draw_barred(groups, y, below, above, up, left):
+    """cascode islands whose gates are joined by a poly bar on the unit drain side, contacted at the row's left
+    end; returns the row's right edge and the contact"""
+    bar = (y + CASCODE_W + 0.2, y + CASCODE_W + 0.53) if up else (y - 0.53, y - 0.2)
+    right, last = 0, 0
+    for x, island in groups:
+        width, items = island[:2]
+        start, positions = x, []
+        for item in items:
+            if isinstance(item, str):
+                low, high = contacts(cell, x + SD / 2, y, y + width, "diff")
+                positions.append((item, x + SD / 2, low, high, "array"))
+                x += SD
+                continue
+            box("poly", x, min(y - 0.15, bar[0]), x + item[1], max(y + width + 0.15, bar[1]))
+            last = x + item[1]
+            x += item[1]
+        box("diff", start, y, x, y + width)
+        wire_diffusions([(start, x, positions)], y, below, above, "array")
+        right = max(right, x)
+    contact = (snap(left - 0.44), snap((bar[0] + bar[1]) / 2))
+    box("poly", contact[0] - 0.2, bar[0], last, bar[1])
+    contacts(cell, contact[0], contact[1] - 0.085, contact[1] + 0.085, "poly")
+    square(cell, "via1", contact[0], contact[1], 0.075)
+    square(cell, "met1", contact[0], contact[1], 0.16)
+    square(cell, "met2", contact[0], contact[1], 0.16)
+    box("psdm", groups[0][0] - 0.125, y - 0.125, right + 0.125, y + CASCODE_W + 0.125)
+    return right, contact
+
+
+def cascode_nets(bits, half, role):
+    return [bit_nets(bit)[half][role] for bit in bits]
+
+
+# switch row
 
 # Each cell keeps its output half's devices (output switches and the d inverter) at its left with their
-# columns, and the ramp half's devices (r inverter, gating, ramp switches) at its right with theirs, so no
-# wire of the ramp half's logic runs past a wire of iout's path. Each band holds the output half's tracks
-# where the output half's contact columns reach them without crossing the ramp half's global tracks, and a
-# cell's lanes ("L:" roles) run only as far as its own devices and columns. en, iramp, dump and the ramp
-# half's cascode drains are such lanes too, each cell's own piece (en@BIT and so on), joined from cell to
-# cell only at the bottom of the nfet group, below every column of the output side.
+# columns, and the ramp half's devices (r inverter, gating, ramp switches) at its right with theirs. A cell's
+# lanes ("L:" roles) run only as far as its own devices and columns. en, iramp and dump are lanes too, each
+# cell's own piece (en@BIT and so on), joined from cell to cell only at the bottom of the nfet group. The
+# cascode drains come down to their lanes on the cell's own met3 columns.
 DOWN, UP = "gates down", "gates up"
 CELLS = ["f"] + list(range(8))
 BANDS = {
     # pfet gates of the output side and pfet drains of the ramp side, below the switch row
     "S0": ["L:iramp", "L:dump", "vss", "L:en", "vdd", "L:rca", "L:rb", "L:rt", "L:on", "L:enb", "L:d", "L:db", "L:dt"],
-    # pfet drains of the output side and pfet gates of the ramp side, between the switch row and the array
-    # with a track for each cell's output cascode drain, from the ring's left side, where it comes down
-    "S1": ["L:r", "L:rb", "L:on", "L:dm", "L:cal_en", "L:enb", "vdd", "vss", "iout", "L:db", "L:dt"]
-          + [f"OC:{bit}" for bit in CELLS],
+    # pfet drains of the output side and pfet gates of the ramp side, above it
+    "S1": ["L:r", "L:rb", "L:on", "L:dm", "L:cal_en", "L:enb", "vdd", "vss", "iout", "L:db", "L:dt", "L:oc"],
     # nfet gates above the nfet row, nfet drains below it
     "N1": ["L:d", "L:db", "vss", "L:en", "L:r", "L:rb", "L:rt", "L:on", "L:cal_en", "L:enb"],
     "N0": ["vss", "L:en", "L:rb", "L:rt", "L:dm", "L:on", "L:enb", "L:db", "L:dt"],
-    # the ramp half's cascode drains, from the right side to each cell's column, below every column of the
-    # output side
-    "NB": [f"RC:{bit}" for bit in CELLS],
     # en, iramp and dump, joined from cell to cell at the bottom, vss between en and iramp
     "NG": ["en", ("shield", "vss"), "iramp", "dump"],
 }
@@ -398,12 +423,12 @@ BANDS = {
 def roles(bit):
     """the nets of one cell by role; a name with @ is the cell's own piece of a net that is joined elsewhere"""
     if bit == "f":
-        return {"oc": "fixed_out_cascode", "rc": "fixed_ramp_cascode", "rca": "rc@f", "cal_en": "cal_en", "enb": "enb",
+        return {"oc": "fixed_out_cascode", "rca": "fixed_ramp_cascode", "cal_en": "cal_en", "enb": "enb",
                 "en": "en@f", "iramp": "iramp@f", "dump": "dump@f"}
     return {"d": f"d{bit}", "db": f"d{bit}_b", "dt": f"d{bit}_t", "r": f"r{bit}", "rb": f"r{bit}_b",
             "rt": f"r{bit}_t", "on": f"ramp_on_b{bit}", "dm": f"ramp_dump_b{bit}",
-            "oc": f"out_cascode{bit}", "rc": f"ramp_cascode{bit}",
-            "en": f"en@{bit}", "rca": f"rc@{bit}", "iramp": f"iramp@{bit}", "dump": f"dump@{bit}"}
+            "oc": f"out_cascode{bit}", "rca": f"ramp_cascode{bit}",
+            "en": f"en@{bit}", "iramp": f"iramp@{bit}", "dump": f"dump@{bit}"}
 
 
 def switch_cell(bit):
@@ -414,7 +439,7 @@ def switch_cell(bit):
         ramp_p = [(0.84, ["enb", ("cal_en", 0.25), "vdd"], "p", GAP, UP),
                   (1.68, ["vdd", ("enb", 0.25), "en@f"], "p", GAP, UP),
                   (4, ["vss", ("vss", 0.5), "dump@f"], "p", 1.0, UP),
-                  (1, ["rc@f", ("vss", 0.5), "iramp@f"], "plvt", GAP, UP)]
+                  (1, ["fixed_ramp_cascode", ("vss", 0.5), "iramp@f"], "plvt", GAP, UP)]
         out_n = []
         ramp_n = [(0.42, ["enb", ("cal_en", 0.15), "vss"], "n", GAP, UP),
                   (0.84, ["vss", ("enb", 0.15), "en@f"], "n", GAP, UP)]
@@ -435,11 +460,25 @@ def switch_cell(bit):
 
 def cell_columns(bit):
     """met3 columns of a cell: the output side's, then the ramp side's"""
-    if bit == "f":
-        return [], ["cal_en", "enb", "en@f", "vss", "rc@f", "iramp@f", "dump@f"]
     n = roles(bit)
-    return ([n["d"], n["db"], n["dt"]],
+    if bit == "f":
+        return [n["oc"]], ["cal_en", "enb", "en@f", "vss", n["rca"], "iramp@f", "dump@f"]
+    return ([n["d"], n["db"], n["dt"], n["oc"]],
             [n["r"], n["rb"], n["rt"], n["on"], n["dm"], n["en"], n["rca"], n["iramp"], n["dump"]])
+
+
+def side_width(*groups):
+    widths = [sum(island_width(island, SD_SWITCH) + island[3] for island in islands) - islands[-1][3]
+              for islands in groups if islands]
+    return max(widths, default=0)
+
+
+def cell_width(bit):
+    out_p, ramp_p, out_n, ramp_n = switch_cell(bit)
+    out_columns, ramp_columns = cell_columns(bit)
+    space = FIXED_SPACE if bit == "f" else SIDE_SPACE
+    return (side_width(out_p, out_n) + 1.0 + len(out_columns) * BUS + space
+            + side_width(ramp_p, ramp_n) + 1.0 + len(ramp_columns) * BUS + 1.0)
 
 
 def band_tracks(band_y, name, bit):
@@ -447,13 +486,7 @@ def band_tracks(band_y, name, bit):
     found = {}
     mapping = roles(bit)
     for y, entry in zip(band_y, BANDS[name]):
-        if entry.startswith("L:"):
-            net = mapping.get(entry[2:])
-        elif entry[:3] in ("RC:", "OC:"):
-            key = entry[3:]
-            net = roles(key if key == "f" else int(key))["rca" if entry[:2] == "RC" else "oc"]
-        else:
-            net = entry
+        net = mapping.get(entry[2:]) if entry.startswith("L:") else entry
         if net is None:
             continue
         tracks.setdefault((net, y), None)
@@ -469,7 +502,7 @@ def band_rows(top, count, stripes):
     return top, ys
 
 
-# ---------------------------------------------------------------- the filter resistors
+# filter resistors
 
 def filters(x, y):
     """xfilter1 to xfilter4 in series from pc to out_pc, a dummy at each end, inside a p+ ring; returns the pads
@@ -499,83 +532,90 @@ def filters(x, y):
     return pads[1][1], pads[FILTERS][1], (x, y, right, top)
 
 
-# ---------------------------------------------------------------- the block
+
+
+# the block
 
 def main(path, report=True):
     rows = assignment()
-    stubs_rc = []
 
-    # at the left: the filter resistors, out_pc, the output half's cascode drains, the unit drains, then the
-    # ports vss, vdd, pc and pg nearest the array; at the right the ramp half's cascode drains, so that no
-    # column of the ramp half crosses the output half's tracks
+    # columns at the left, from the filter inward
     res_width = 2.5 + (FILTERS + 1) * (FILTER_W + 1.0) + 2.5
     bus_left = res_width + 1.5
-    left_nets = (["out_pc"] + [roles(bit)["oc"] for bit in CELLS]
-                 + [f"out_source{bit}" for bit in range(8)] + [f"ramp_source{bit}" for bit in range(8)]
-                 + ["fixed_out_source", "fixed_ramp_source", "vss", "vdd", "pc", "pg"])
-    columns = {net: [bus_left + index * BUS] for index, net in enumerate(left_nets)}
+    ramp_sources = ["fixed_ramp_source"] + [f"ramp_source{bit}" for bit in reversed(range(8))]
+    out_sources = [f"out_source{bit}" for bit in range(8)] + ["fixed_out_source"]
+    left_nets = ["vss", "pc"] + ramp_sources + ["vdd"] + out_sources + ["vdd", "pg"]
+    columns = {}
+    for index, net in enumerate(left_nets):
+        columns.setdefault(net, []).append(bus_left + index * BUS)
     x0 = bus_left + len(left_nets) * BUS + 1.5
     inner = x0 + RING_MARGIN + 0.34
 
-    row_width = 2 * (2 * SD + UNIT_L + GAP) + len(rows[0]) * SLOT - GAP
-    cell_pitch = row_width / len(CELLS)
+    row_width = 2 * (2 * SD + UNIT_L) + GAP + len(rows[0]) * SLOT
+    cell_pitch = max(row_width / len(CELLS), max(cell_width(bit) for bit in CELLS))
 
     # nfet group, p+ ring on vss
     stripes_n = []
-    y = 0.0
-    top = y + RING_MARGIN + 0.34
+    top = RING_MARGIN + 0.34
     top, ng = band_rows(top, len(BANDS["NG"]), stripes_n)
-    top, nb = band_rows(top, len(BANDS["NB"]), stripes_n)
     top, n0 = band_rows(top, len(BANDS["N0"]), stripes_n)
     nfet_y = top + HEAD + 0.35
     top = nfet_y + 0.84 + HEAD + 0.35
     top, n1 = band_rows(top, len(BANDS["N1"]), stripes_n)
     nring_top = top + RING_MARGIN + 0.34
 
-    # the array group, n+ ring on vdd: switch pfets, then the unit rows
+    # pfet group, n+ ring on vdd: ramp cascodes, switch row, output cascodes, unit rows
+    # The ramp half's cascodes sit below the switch row and the output half's above it, so each half's cascode
+    # drains reach their switches without crossing a wire of the other half. The cell columns cross the ramp
+    # cascodes, so pc joins those gates on poly bars instead of met2 tracks under the columns.
     base = nring_top + 3.0
     stripes = []
+    height = 2 * (HEAD + 0.35) + CASCODE_W
     top = base + RING_MARGIN + 0.34
-    top, s0 = band_rows(top, len(BANDS["S0"]), stripes)
-    pfet_y = top + HEAD + 0.35
-    top = pfet_y + 4 + HEAD + 0.35
-    top, s1 = band_rows(top, len(BANDS["S1"]), stripes)
+    plan = [
+        (["vdd"] + cascode_nets(NEAR, "ramp", 1), ("ramp", NEAR)),
+        (["vdd"] + cascode_nets(NEAR, "ramp", 0) + ["vdd"] + cascode_nets(FAR, "ramp", 0) + ["vdd"], ("ramp", FAR)),
+        (cascode_nets(FAR, "ramp", 1) + ["vdd"], "switches"),
+        (["vdd"] + cascode_nets(NEAR, "out", 1), ("out", NEAR)),
+        (["out_pc", "vdd"] + cascode_nets(NEAR, "out", 0) + ["vdd"] + cascode_nets(FAR, "out", 0) + ["vdd", "out_pc"],
+         ("out", FAR)),
+        (cascode_nets(FAR, "out", 1) + ["vdd"], None),
+    ]
+    found_cascode, cascode_rows = [], []
+    for names, after in plan:
+        top, found = band(top, names, stripes)
+        found_cascode.append(found)
+        if after == "switches":
+            top, s0 = band_rows(top, len(BANDS["S0"]), stripes)
+            pfet_y = top + HEAD + 0.35
+            top = pfet_y + 4 + HEAD + 0.35
+            top, s1 = band_rows(top, len(BANDS["S1"]), stripes)
+        elif after:
+            cascode_rows.append((after, top + HEAD + 0.35, len(found_cascode) - 1))
+            top += height
 
-    # array rows: a dummy row, the slot rows, a dummy row; even rows have their unit band above
+    # unit rows with a dummy row at each end
+    # pg runs alone between vdd shields in the bands between row pairs, so no gate column crosses a unit drain.
     array_rows = [["d"] * SLOTS_PER_ROW] + rows + [["d"] * SLOTS_PER_ROW]
     nets = [row_nets(bits_) for bits_ in array_rows]
-    row_y = []
-    above_bands = []
-    height = 2 * (HEAD + 0.35) + CASCODE_W
+    row_y, above_bands = [], []
     for index in range(len(array_rows)):
         row_y.append(top + HEAD + 0.35)
         top += height
-        # the output half's cascode drains go to the unit band with the unit drains, pg and out_pc, the ramp
-        # half's to the cascode band with pc, shields beside the rows and around pc, so that no wire of the
-        # ramp half crosses or runs beside a wire of the output half's path, and the ramp half's steps don't
-        # reach pc
-        lower_ramp, lower_out = split(nets[index][1])
-        upper_ramp, upper_out = split(nets[index + 1][1]) if index + 1 < len(array_rows) else ([], [])
-        shield = [("shield", "vdd")]
+        names = [("shield", "vdd"), "pg", ("shield", "vdd")]
         if index % 2 == 0:
-            lower = nets[index][0]
-            upper = nets[index + 1][0] if index + 1 < len(array_rows) else []
-            names = lower + lower_out + ["vdd", "pg", "out_pc"] + upper_out + upper
-        else:
-            names = shield + lower_ramp + shield + ["pc"] + shield + upper_ramp + shield
+            lower_out, lower_ramp = nets[index]
+            upper_out, upper_ramp = nets[index + 1] if index + 1 < len(array_rows) else ([], [])
+            names = lower_out + ["vdd"] + lower_ramp + ["vdd"] + upper_ramp + ["vdd"] + upper_out
         top, found = band(top, names, stripes)
         above_bands.append(found)
-    below_bands = [{}] + above_bands[:-1]   # the band below the first dummy row is S1, with nothing of it
+    below_bands = [{}] + above_bands[:-1]
 
     right = inner
     for index, bits_ in enumerate(array_rows):
         right = max(right, draw_row(inner, row_y[index], bits_, below_bands[index], above_bands[index]))
-    ring_right = right + RING_MARGIN + 0.34
-    ring_top = top + RING_MARGIN + 0.34
-    for net, y in shields:
-        tracks[(net, y)] = [inner, right]
 
-    # switch cells under the array, nfets below: the output side, its columns, the ramp side, its columns
+    # switch cells, nfets below: the output side, its columns, the ramp side, its columns
     for index, bit in enumerate(CELLS):
         cx = inner + index * cell_pitch
         out_p, ramp_p, out_n, ramp_n = switch_cell(bit)
@@ -591,7 +631,7 @@ def main(path, report=True):
         first = edge + 1.0
         for offset, net in enumerate(out_columns):
             columns.setdefault(net, []).append(first + offset * BUS)
-        start = first + len(out_columns) * BUS + (FIXED_SPACE if not out_columns else SIDE_SPACE)
+        start = first + len(out_columns) * BUS + (FIXED_SPACE if bit == "f" else SIDE_SPACE)
         edge = start
         for islands, y, (below, above) in ((ramp_p, pfet_y, pfet_bands), (ramp_n, nfet_y, nfet_bands)):
             placed = mos(start, y, islands, below, above, None, SD_SWITCH)
@@ -600,8 +640,11 @@ def main(path, report=True):
         first = edge + 1.0
         for offset, net in enumerate(ramp_columns):
             columns.setdefault(net, []).append(first + offset * BUS)
-        if first + len(ramp_columns) * BUS > cx + cell_pitch - 1.0:
+        if first + len(ramp_columns) * BUS > cx + cell_pitch - 1.0 + 1e-6:
             raise SystemExit(f"cell {bit} is wider than its pitch")
+        right = max(right, edge)
+    right = max(right, inner + len(CELLS) * cell_pitch - 1.0)
+
     # the cells' en, iramp and dump joined at the bottom of the nfet group, where iramp is labelled
     for net, y in zip(BANDS["NG"], ng):
         if isinstance(net, tuple):
@@ -616,28 +659,45 @@ def main(path, report=True):
     box("psdm", inner - 0.125, pfet_y - 0.125, right, pfet_y + 4.125)
     box("nsdm", inner - 0.125, nfet_y - 0.125, right, nfet_y + 0.84 + 0.125)
 
-    # the ramp half's cascode drains at the right, down to the bottom band, along it to each cell's column
-    for offset, bit in enumerate(CELLS):
-        n = roles(bit)
-        right_column = ring_right + 1.5 + offset * BUS
-        columns[n["rc"]] = [right_column]
-        y = nb[BANDS["NB"].index(f"RC:{bit}")]
-        column = columns[n["rca"]][0]
-        tracks[(n["rca"], y)] = [column - 0.3, column + 0.3]
-        stubs_rc.append((n["rc"], right_column, y, column))
+    # cascode rows
+    targets = {"out": {bit: columns[roles(bit)["oc"]][0] for bit in CELLS},
+               "ramp": {bit: columns[roles(bit)["rca"]][0] for bit in CELLS}}
+    array_right = right
+    pc_contacts = []
+    for (half, bits_), y, below in cascode_rows:
+        groups = place_groups(bits_, half, targets[half], inner, array_right)
+        if half == "ramp":
+            edge, contact = draw_barred(groups, y, found_cascode[below], found_cascode[below + 1], bits_ == NEAR, inner)
+            pc_contacts.append(contact)
+        else:
+            edge = draw_cascodes(groups, y, found_cascode[below], found_cascode[below + 1])
+        right = max(right, edge)
 
-    # the filter resistors at the left, their chain's ends and their ring reached by met2 through a row's
-    # height, where no track runs
-    stub_row = row_y[6]
-    res_y = snap(stub_row + 0.25 - 6.78)
+    # vdd shields across the group
+    for found in found_cascode + above_bands:
+        for y in found.get("vdd", []):
+            span = tracks[("vdd", y)]
+            tracks[("vdd", y)] = [min(span[0], inner) if span else inner, max(span[1], right) if span else right]
+    for net, y in shields:
+        tracks[(net, y)] = [inner, right]
+    ring_right = right + RING_MARGIN + 0.34
+    ring_top = top + RING_MARGIN + 0.34
+
+    # filter at the left
+    # Both ends drop on met2, out_pc's nearer the array, so pc's drop passes the end of out_pc's tracks.
+    out_pc_y = found_cascode[4]["out_pc"]
+    res_y = snap(max(out_pc_y) + 1.5)
     pc_pad, out_pad, res_box = filters(0.0, res_y)
-    pc_y, out_y = snap(pc_pad[1] + 0.45), snap(out_pad[1] - 0.45)
-    vss_y = snap(row_y[12] + 0.25)
-    stubs = stubs_rc + [("pc", columns["pc"][0], pc_y, pc_pad[0] - 0.2),
-                        ("out_pc", columns["out_pc"][0], out_y, out_pad[0] - 0.2),
-                        ("vss", columns["vss"][0], vss_y, res_box[2] - 0.37)]
-    square(cell, "via1", pc_pad[0], pc_y, 0.075)
-    square(cell, "via1", out_pad[0], out_y, 0.075)
+    for y in out_pc_y:
+        tracks[("out_pc", y)][0] = min(tracks[("out_pc", y)][0], out_pad[0] - 0.15)
+    stubs = []
+    for x, y in pc_contacts:
+        stubs += [("pc", columns["pc"][0], snap(y), x + 0.15), ("pc", columns["pc"][0], snap(y), pc_pad[0] - 0.15)]
+    for (net, pad), low in ((("out_pc", out_pad), min(out_pc_y)), (("pc", pc_pad), min(y for _, y in pc_contacts))):
+        box("met2", pad[0] - 0.15, low - 0.15, pad[0] + 0.15, pad[1] + 0.16)
+        square(cell, "via1", pad[0], pad[1], 0.075)
+    vss_y = snap(res_y + 20)
+    stubs.append(("vss", columns["vss"][0], vss_y, res_box[2] - 0.37))
     square(cell, "via1", res_box[2] - 0.17, vss_y, 0.075)
 
     # rings last, so that they tie the tracks that cross them
@@ -667,11 +727,11 @@ def spread(rows, inner, row_y):
     units = {}
     for row, y in zip(rows, row_y):
         for index, bit in enumerate(row):
-            start = left + index * SLOT + 2 * SD + CASCODE_L + GAP
+            start = left + index * SLOT
             left_x = start + SD + UNIT_L / 2
             right_x = start + 2 * SD + 1.5 * UNIT_L
             out_x, ramp_x = (right_x, left_x) if index % 2 == 1 else (left_x, right_x)
-            if bit in ("d",):
+            if bit == "d":
                 continue
             # the half unit is two units in series, a quarter each
             if bit == "h1":
@@ -683,10 +743,8 @@ def spread(rows, inner, row_y):
                 continue
             units.setdefault(("out", bit), []).append((out_x, y, 1.0))
             units.setdefault(("ramp", bit), []).append((ramp_x, y, 1.0))
-    # the centre of the slots: halfway between the first and the last unit gate of a row, and between the first
-    # and the last row
-    first = left + 2 * SD + CASCODE_L + GAP + SD + UNIT_L / 2
-    last = left + (len(rows[0]) - 1) * SLOT + 2 * SD + CASCODE_L + GAP + 2 * SD + 1.5 * UNIT_L
+    first = left + SD + UNIT_L / 2
+    last = left + (len(rows[0]) - 1) * SLOT + 2 * SD + 1.5 * UNIT_L
     cx, cy = (first + last) / 2, (row_y[0] + row_y[-1]) / 2
     print("row by row from the bottom, one entry a slot (f fixed, 0-7 a bit, d dummy, h1 h2 the half unit):")
     for row in rows:
@@ -701,4 +759,4 @@ def spread(rows, inner, row_y):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/trim_dac.gds")
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/dacnext/trim_dac.gds")
