@@ -36,7 +36,8 @@ xcap capcopy 0 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4 mult=4
 .control
 set num_threads=1
 save i(viout) i(vdd) i(vcap) v(vref) v(done) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.d6) v(xdut.d7)
-tran 5n 74u
+* the clock edges are breakpoints, so a 20 ns step limit lengthens only the steps between them and halves the run time
+tran 5n 74u 0 20n
 
 * capacitor of the same run
 meas tran icap avg i(vcap) from=1.2u to=1.8u

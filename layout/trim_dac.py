@@ -23,10 +23,10 @@ BUS = 1.0           # met3 column pitch
 RING_MARGIN = 1.2   # guard ring to anything inside
 FIXED_SPACE = 10.0  # the fixed cell's output switch to its enable inverters, whose edges would reach iout
 SIDE_SPACE = 4.0    # a cell's output side to its ramp side
+CELL_SPACE = 8.0    # a cell's ramp side to the next cell's output switches, out of reach of the ramp side's gate edges
 
 cell = gdstk.Cell("trim_dac")
 tracks = {}         # (net, y) -> [xmin, xmax] or None while unused
-shields = []        # (net, y) of tracks drawn across the whole group
 
 
 def box(layer, x0, y0, x1, y1):
@@ -214,10 +214,7 @@ def band(top, nets, stripes):
     found = {}
     for index, net in enumerate(nets):
         y = snap(top + 0.3 + index * TRACK)
-        if isinstance(net, tuple):
-            # a shield: drawn across the band, reached by no column of the rows
-            shields.append((net[1], y))
-        elif net is not None:
+        if net is not None:
             tracks[(net, y)] = None
             found.setdefault(net, []).append(y)
     top += 0.3 + max(len(nets) - 1, 0) * TRACK + 0.3
@@ -354,16 +351,6 @@ def place_groups(bits, half, targets, left, right):
     return list(zip(xs, islands))
 
 
-def draw_cascodes(groups, y, below, above):
-    right = 0
-    for x, island in groups:
-        placed = mos(x, y, [island], below, above, "array", SD)
-        wire_diffusions(placed, y, below, above, "array")
-        right = max(right, placed[-1][1])
-    box("psdm", groups[0][0] - 0.125, y - 0.125, right + 0.125, y + CASCODE_W + 0.125)
-    return right
-
-
 def draw_barred(groups, y, below, above, up, left):
     """cascode islands whose gates are joined by a poly bar on the unit drain side, contacted at the row's left
     end; returns the row's right edge and the contact"""
@@ -396,6 +383,14 @@ def draw_barred(groups, y, below, above, up, left):
 
 def cascode_nets(bits, half, role):
     return [bit_nets(bit)[half][role] for bit in bits]
+
+
+def separated(nets):
+    """the nets with vdd before, between and after them"""
+    names = ["vdd"]
+    for net in nets:
+        names += [net, "vdd"]
+    return names
 
 
 # switch row
@@ -478,7 +473,7 @@ def cell_width(bit):
     out_columns, ramp_columns = cell_columns(bit)
     space = FIXED_SPACE if bit == "f" else SIDE_SPACE
     return (side_width(out_p, out_n) + 1.0 + len(out_columns) * BUS + space
-            + side_width(ramp_p, ramp_n) + 1.0 + len(ramp_columns) * BUS + 1.0)
+            + side_width(ramp_p, ramp_n) + 1.0 + len(ramp_columns) * BUS + CELL_SPACE)
 
 
 def band_tracks(band_y, name, bit):
@@ -566,8 +561,9 @@ def main(path, report=True):
 
     # pfet group, n+ ring on vdd: ramp cascodes, switch row, output cascodes, unit rows
     # The ramp half's cascodes sit below the switch row and the output half's above it, so each half's cascode
-    # drains reach their switches without crossing a wire of the other half. The cell columns cross the ramp
-    # cascodes, so pc joins those gates on poly bars instead of met2 tracks under the columns.
+    # drains reach their switches without crossing a wire of the other half. Both halves join their cascode
+    # gates on poly bars on the unit drain side, contacted at the left end, so no gate contact stands beside a
+    # cascode drain. The output cascode drains run with a vdd track between every two of them.
     base = nring_top + 3.0
     stripes = []
     height = 2 * (HEAD + 0.35) + CASCODE_W
@@ -576,10 +572,9 @@ def main(path, report=True):
         (["vdd"] + cascode_nets(NEAR, "ramp", 1), ("ramp", NEAR)),
         (["vdd"] + cascode_nets(NEAR, "ramp", 0) + ["vdd"] + cascode_nets(FAR, "ramp", 0) + ["vdd"], ("ramp", FAR)),
         (cascode_nets(FAR, "ramp", 1) + ["vdd"], "switches"),
-        (["vdd"] + cascode_nets(NEAR, "out", 1), ("out", NEAR)),
-        (["out_pc", "vdd"] + cascode_nets(NEAR, "out", 0) + ["vdd"] + cascode_nets(FAR, "out", 0) + ["vdd", "out_pc"],
-         ("out", FAR)),
-        (cascode_nets(FAR, "out", 1) + ["vdd"], None),
+        (separated(cascode_nets(NEAR, "out", 1)), ("out", NEAR)),
+        (["vdd"] + cascode_nets(NEAR, "out", 0) + ["vdd"] + cascode_nets(FAR, "out", 0) + ["vdd"], ("out", FAR)),
+        (separated(cascode_nets(FAR, "out", 1)), None),
     ]
     found_cascode, cascode_rows = [], []
     for names, after in plan:
@@ -595,14 +590,15 @@ def main(path, report=True):
             top += height
 
     # unit rows with a dummy row at each end
-    # pg runs alone between vdd shields in the bands between row pairs, so no gate column crosses a unit drain.
+    # pg runs alone in the bands between row pairs, with a free track on each side, so no gate column crosses a
+    # unit drain and the track sees little but its own gates.
     array_rows = [["d"] * SLOTS_PER_ROW] + rows + [["d"] * SLOTS_PER_ROW]
     nets = [row_nets(bits_) for bits_ in array_rows]
     row_y, above_bands = [], []
     for index in range(len(array_rows)):
         row_y.append(top + HEAD + 0.35)
         top += height
-        names = [("shield", "vdd"), "pg", ("shield", "vdd")]
+        names = [None, "pg", None]
         if index % 2 == 0:
             lower_out, lower_ramp = nets[index]
             upper_out, upper_ramp = nets[index + 1] if index + 1 < len(array_rows) else ([], [])
@@ -640,10 +636,10 @@ def main(path, report=True):
         first = edge + 1.0
         for offset, net in enumerate(ramp_columns):
             columns.setdefault(net, []).append(first + offset * BUS)
-        if first + len(ramp_columns) * BUS > cx + cell_pitch - 1.0 + 1e-6:
+        if first + len(ramp_columns) * BUS > cx + cell_pitch - CELL_SPACE + 1e-6:
             raise SystemExit(f"cell {bit} is wider than its pitch")
         right = max(right, edge)
-    right = max(right, inner + len(CELLS) * cell_pitch - 1.0)
+    right = max(right, inner + len(CELLS) * cell_pitch - CELL_SPACE)
 
     # the cells' en, iramp and dump joined at the bottom of the nfet group, where iramp is labelled
     for net, y in zip(BANDS["NG"], ng):
@@ -663,33 +659,41 @@ def main(path, report=True):
     targets = {"out": {bit: columns[roles(bit)["oc"]][0] for bit in CELLS},
                "ramp": {bit: columns[roles(bit)["rca"]][0] for bit in CELLS}}
     array_right = right
-    pc_contacts = []
+    bar_contacts = {"ramp": [], "out": []}
+    ramp_rows = []
     for (half, bits_), y, below in cascode_rows:
         groups = place_groups(bits_, half, targets[half], inner, array_right)
+        edge, contact = draw_barred(groups, y, found_cascode[below], found_cascode[below + 1], bits_ == NEAR, inner)
+        bar_contacts[half].append(contact)
         if half == "ramp":
-            edge, contact = draw_barred(groups, y, found_cascode[below], found_cascode[below + 1], bits_ == NEAR, inner)
-            pc_contacts.append(contact)
-        else:
-            edge = draw_cascodes(groups, y, found_cascode[below], found_cascode[below + 1])
+            ramp_rows.append((y, contact[0]))
         right = max(right, edge)
+    pc_contacts, out_pc_contacts = bar_contacts["ramp"], bar_contacts["out"]
 
     # vdd shields across the group
     for found in found_cascode + above_bands:
         for y in found.get("vdd", []):
             span = tracks[("vdd", y)]
             tracks[("vdd", y)] = [min(span[0], inner) if span else inner, max(span[1], right) if span else right]
-    for net, y in shields:
-        tracks[(net, y)] = [inner, right]
     ring_right = right + RING_MARGIN + 0.34
     ring_top = top + RING_MARGIN + 0.34
 
+    # vdd over the ramp cascode rows
+    # The cell columns cross these rows on their way to the nfets, so a met2 plate tied to the ring's right side
+    # covers each row, its gates and its poly bar, between the bands' tracks.
+    for y, x in ramp_rows:
+        low, high = snap(y - 0.6), snap(y + CASCODE_W + 1.35)
+        box("met2", x + 0.6, low, ring_right, high)
+        for index in range(int((high - low - 0.3) / 0.5) + 1):
+            square(cell, "via1", ring_right - 0.17, low + 0.2 + index * 0.5, 0.075)
+
     # filter at the left
-    # Both ends drop on met2, out_pc's nearer the array, so pc's drop passes the end of out_pc's tracks.
-    out_pc_y = found_cascode[4]["out_pc"]
+    # Both ends drop on met2, out_pc's nearer the array, so pc's drop passes the end of out_pc's stubs.
+    out_pc_y = [snap(y) for _, y in out_pc_contacts]
     res_y = snap(max(out_pc_y) + 1.5)
     pc_pad, out_pad, res_box = filters(0.0, res_y)
-    for y in out_pc_y:
-        tracks[("out_pc", y)][0] = min(tracks[("out_pc", y)][0], out_pad[0] - 0.15)
+    for x, y in out_pc_contacts:
+        box("met2", out_pad[0] - 0.15, snap(y) - 0.15, x + 0.15, snap(y) + 0.15)
     stubs = []
     for x, y in pc_contacts:
         stubs += [("pc", columns["pc"][0], snap(y), x + 0.15), ("pc", columns["pc"][0], snap(y), pc_pad[0] - 0.15)]
@@ -759,4 +763,4 @@ def spread(rows, inner, row_y):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/dacnext/trim_dac.gds")
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/dacnext2/trim_dac.gds")
