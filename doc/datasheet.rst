@@ -157,7 +157,7 @@ iout steps by the code's difference, one LSB being 0.27 to 0.79 % of the
 trimmed current. The ramp half's bits and the comparator's bias conduct
 between searches, so iout and vref stay still while a search runs:
 
-.. list-table:: One background search after a power-up calibration (background bench, clean-clone CI run on commit c49d0c3, extracted core, schematic blocks)
+.. list-table:: One background search after a power-up calibration (background bench, clean-clone CI run on commit ac86f8f, extracted core, vgen, ramp and comparator, DAC schematic)
    :header-rows: 1
 
    * - figure
@@ -169,21 +169,21 @@ between searches, so iout and vref stay still while a search runs:
      - 152, 152
      - 35, 35
    * - largest deviation of iout during the search (%)
-     - 0.015
-     - 0.011
-     - 0.030
+     - 0.023
+     - 0.012
+     - 0.032
    * - largest deviation of vref during the search (%)
-     - 0.035
-     - 0.027
-     - 0.067
+     - 0.037
+     - 0.029
+     - 0.070
    * - time error gathered by an oscillator over the search (ns)
-     - 0.60
-     - 0.56
-     - 0.65
+     - 0.63
+     - 0.58
+     - 0.68
    * - supply current before and during the search (uA)
-     - 17.3, 18.9
-     - 14.4, 15.7
-     - 21.7, 23.6
+     - 17.3, 19.1
+     - 14.4, 15.8
+     - 21.7, 23.8
    * - request to busy falling (us)
      - 21.5
      - 21.5
@@ -236,7 +236,7 @@ the same corner in the same bench run. Its code agrees with the whole
 circuit's at every corner, and its Monte Carlo gives the yield at the
 slow corner.
 
-.. list-table:: Model against the whole circuit (model_check, clean-clone CI run on commit c49d0c3)
+.. list-table:: Model against the whole circuit (model_check, clean-clone CI run on commit ac86f8f)
    :header-rows: 1
 
    * - figure
@@ -256,23 +256,23 @@ slow corner.
      - 0.776
      - 0.756
    * - capacitance on vramp beyond the MIM, with the top level's wire (fF)
-     - 45.2
-     - 44.8
-     - 45.9
+     - 45.7
+     - 45.3
+     - 46.4
    * - charge at the run edges, start and stop together (fC)
-     - -2.75
-     - -2.26
-     - -3.18
+     - -2.83
+     - -2.10
+     - -3.29
    * - comparator noise estimate (uV rms)
-     - 409
-     - 342
-     - 484
+     - 216
+     - 189
+     - 249
    * - box drift of iout and of iout/vref (ppm/C)
      - 19, 20
      - 39, 60
      - 43, 73
 
-.. list-table:: Model yield at slow and 1.62 V (model_yield, clean-clone CI run on commit c49d0c3, 20,000 dies a sample)
+.. list-table:: Model yield at slow and 1.62 V (model_yield, clean-clone CI run on commit ac86f8f, 20,000 dies a sample)
    :header-rows: 1
 
    * - temperature
@@ -283,16 +283,16 @@ slow corner.
      - comparator offset sigma (mV)
    * - -20 C, samples 1 to 3
      - 100, 100, 100
-     - 1.16, 1.20, 1.04
-     - 0.42, 0.45, 0.38
+     - 1.21, 1.20, 1.30
+     - 0.45, 0.45, 0.49
      - 2.9 to 3.6, 0.26 to 0.31, 1.8 to 2.4
-     - 2.03, 2.44, 1.39
+     - 2.34, 2.46, 2.76
    * - 85 C, samples 1 to 3
      - 100, 100, 100
-     - 1.09, 1.14, 0.94
-     - 0.40, 0.42, 0.34
+     - 1.14, 1.14, 1.20
+     - 0.42, 0.42, 0.45
      - 2.5 to 3.0, 0.21 to 0.26, 1.8 to 2.4
-     - 2.12, 2.41, 1.35
+     - 2.39, 2.45, 2.69
 
 With no die of 20,000 outside ±3 %, the one-sided 95 % lower confidence
 bound on the yield (Clopper-Pearson, from scipy) is 99.985 % in each
@@ -335,11 +335,53 @@ draws the estimate as independent noise at each of the eight strobes.
 Layout
 ------
 
+Every analog block is drawn by its own script in layout/ and checked alone
+by its configuration in signoff/ (DRC in Magic and KLayout, LVS in netgen,
+Magic's extraction and one row on the block alone, every configuration
+ending with SIGNOFF PASS in the CI run on commit ac86f8f).
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - area (um2)
+     - extracted wiring (pF)
+     - in the whole circuit
+   * - core
+     - 99,657
+     - 11.8
+     - extracted
+   * - trim_dac
+     - 149,851
+     - 25.0
+     - schematic (known limits)
+   * - vgen
+     - 6,380
+     - 0.46
+     - extracted
+   * - ramp
+     - 3,488
+     - 0.05
+     - extracted
+   * - comp
+     - 19,197
+     - 0.93
+     - extracted
+
 .. image:: core_layout.png
    :alt: layout of the core
 
-The core (start-up and current generator) is drawn by layout/core.py and
-checked by signoff/core.toml (DRC in Magic and KLayout, LVS in netgen).
+.. image:: trim_dac_layout.png
+   :alt: layout of the trim DAC
+
+.. image:: comp_layout.png
+   :alt: layout of the comparator
+
+.. image:: vgen_layout.png
+   :alt: layout of vgen
+
+.. image:: ramp_layout.png
+   :alt: layout of the ramp
 
 .. image:: logic_routed.png
    :alt: routed calibration logic
@@ -350,11 +392,12 @@ sky130hd at 8 MHz (flow/README.rst).
 Known limits
 ------------
 
-Every row of the specification is met in the run that the table names, and
-signoff/pending is empty. The limits below are thin margins or effects
+Every row of the specification is met in the run that the table names.
+signoff/pending holds one item of the project's own, the trim DAC's
+extraction in the whole circuit. The limits below are thin margins or effects
 that no row holds.
 
-* vramp carries about 45 fF beyond the MIM in the whole circuit, of which
+* vramp carries about 46 fF beyond the MIM in the whole circuit, of which
   10 fF is the top level's wire estimate, against the 40 fF line of the
   error budget. The ramp bench's own row (at most 40 fF) holds the ramp and
   the comparator's input alone. The calibrated error of the whole circuit
@@ -365,7 +408,7 @@ that no row holds.
   real part can therefore end one code lower in a few calibrations out of
   a thousand, a step of 0.37 % of the current. The model's yield draws that
   noise.
-* The current settles to 0.80 % of its final value 20 us after a 10 us
+* The current settles to 0.83 % of its final value 20 us after a 10 us
   supply ramp at the slow corner, against the 1 % limit, because pg carries
   the gates of every DAC unit and the output half's cascode gate sits
   behind its 408 kohm filter. The wait of 32 us before the search covers
@@ -383,14 +426,19 @@ that no row holds.
   0.27 to 0.79 % of the current per code. The window rule bounds a single
   search's move at 12 codes unless a second search agrees.
 * At ff, 1.98 V, 85 C with res and cap high (outside the three signed-off
-  corners), vref falls to 0.708 V against the 0.70 V limit.
-* The start charge of the ramp is -4.4 to -4.6 fC against its ±5.85 fC
+  corners), vref falls to 0.702 V on the extracted core and vgen against
+  the 0.70 V limit.
+* The start charge of the ramp is -4.7 to -4.9 fC against its ±5.85 fC
   row.
 * Loop B of the core has its least loop-gain margin at -20 C (-5.2 dB at
   fast against -3 dB).
 * The comparator noise is an estimate from ``.noise`` and leaves out the
   terms listed above.
-* The core current was simulated from the extracted layout. The DAC, vgen,
-  the ramp and the comparator are schematics with estimated wire loads, and
-  the calibration logic is routed but its layout is not part of the
-  analog netlist.
+* The core, vgen, the ramp and the comparator were simulated from their
+  extracted layouts, and the top level's wires between blocks are
+  estimates. The trim DAC is drawn and passes DRC and LVS, but the whole
+  circuit simulates its schematic, because on its extraction the current's
+  settling after the supply ramp (1.53 % at slow) and iout through a
+  background search (0.197 % at tt) miss their rows (design notes, Drawn
+  blocks). The calibration logic is routed
+  but its layout is not part of the analog netlist.

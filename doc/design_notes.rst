@@ -735,7 +735,9 @@ Fault aimed at the model
    comparator's input pair at w=0.5 l=0.5 instead of w=4 l=2. A first
    version at w=0.5 l=0.15 gave an offset sigma near 45 mV, beyond the
    offset deck's first range of ±25 mV, so the run was voided rather than
-   measured. The range is now ±100 mV and the fault uses l=0.5.
+   measured. The range is now ±100 mV and the fault used l=0.5. Since the
+   comparator is drawn, the fault draws the pair in the layout too, at
+   w=0.84 l=1 (Drawn blocks).
 
 Long records
    ``make -j 4 records`` runs what is too long for CI, through
@@ -978,17 +980,306 @@ current rose with K, and the start-up's threshold pilot and sink draw about
 0.13 uA. During a background search the comparator's preamp adds about
 1.6 uA (18.9 uA at tt in the background bench).
 
+Drawn blocks
+------------
+
+Every analog block is drawn by a short gdstk script of its own in layout/,
+which takes its layers, contact columns, vias, tap rings and stripes,
+res_high_po segments and MIM plates from layout/shapes.py, and is checked
+by a configuration of kind analog in signoff/ with one row on the block
+alone (Magic and KLayout DRC, netgen LVS, Magic's extraction). The whole
+circuit simulates each extraction with its parallel fingers merged by
+layout/parallel.py. The figures below come from ``signoff run`` of each
+block's configuration in the clean-clone CI run on commit ac86f8f, the
+DAC's from ``signoff run signoff/trim_dac.toml`` on its third layout
+(commit 43b0f21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - area (um2)
+     - extracted wiring (fF)
+     - row on the block alone
+     - tt, slow, fast
+   * - core
+     - 99,657
+     - 11,830
+     - current into 0.77 V, 1.4 to 2.6 uA
+     - 1.878, 1.636, 2.220
+   * - trim_dac
+     - 149,851
+     - 25,039
+     - iout at code 255 over code 0, 3.185 to 3.249
+     - 3.2173, 3.2173, 3.2173
+   * - vgen
+     - 6,380
+     - 458
+     - vref at 1.9 uA, 0.70 to 0.86 V
+     - 0.764, 0.798, 0.727
+   * - ramp
+     - 3,488
+     - 50
+     - capacitance on vramp at 0.9 uA, 4.3 to 5.7 pF
+     - 5.008, 5.626, 4.424
+   * - comp
+     - 19,197
+     - 927
+     - systematic offset, within ±1 mV (0.125 mV steps)
+     - -0.125, 0.000, -0.250
+
+Matching drawn in each block:
+
+* vgen: the eight 10 pF plates stand 4 by 2 on one met3 sheet, the
+  resistor lies between two shorted dummy segments in its own p+ ring, and
+  the lvt diode sits in its own ring beyond the resistor, 12.6 um from the
+  plates' edge.
+* ramp: the four plates stand in a square. The reset and run switches sit
+  below the middle of its lower edge, where the plates meet, and vramp rises
+  from their drains on one met4 strip up the 3 um gap between the plates,
+  which has no met3 under it. Each plate is contacted by four via3 at its
+  inner corner.
+* comp: the input pair and the latch's input pair are each two w=2
+  fingers a side in two crossed rows (ABAB over BABA) with dummies at both
+  ends, and every differential row of the preamp and the latch has a twin
+  row with set and reset exchanged. The eight load segments alternate n
+  and p between two shorted dummies, and every differential net has its own
+  met3 column between vss columns, with equal lengths on both sides.
+* trim_dac: the 743 units of both halves stand in one array of 47 rows of
+  eight slots between dummy units and dummy rows. Each slot holds one bit's
+  output unit and ramp unit around a shared vdd source, so the halves
+  alternate unit by unit, and every other column is mirrored. Each bit fills
+  whole rows in pairs about the centre row (bits 0 to 2 and the half unit
+  share two mixed rows, slot for slot symmetric), so every bit's centroid
+  lies within 1.5 um of the array's centre, bit 0's single units aside.
+  ``python3 layout/trim_dac.py`` prints the centroids. The cascodes stand
+  below the array on one island of shared diffusion for each bit and half,
+  the output half's above the switch row and the ramp half's below it, with
+  their gates on poly bars.
+
+Shared via pads too small
+  The first via shapes had a 0.3 um met2 pad on via1, which misses m2.5 where
+  no track continues it, and 0.4 um met3 pads on via2 and via3, under met3's
+  minimum area. The pads are now 0.32 and 0.5 um.
+
+Met4 over a MIM plate counted as wiring
+  Magic's sky130 rules extract met4 drawn over capm as met4-to-met3
+  capacitance at about 84 aF/um2, although the top plate lies between them
+  and both are one net. A plate fully covered in met4 gains about 50 fF of
+  false capacitance to its bottom plate. In vgen this is 455 fF of its 458 fF
+  of wiring, 4.5 % more on a 10 pF filter, and harmless. The ramp contacts
+  each plate with met4 at one corner only, so vramp does not carry the 200 fF
+  that full plates would add.
+
+Ramp start charge from its own inverter chain
+  With the ramp extracted, the charge at the ramp's start read -6.47 fC at
+  slow (row within ±5.85 fC) against -4.58 fC with its schematic. Removing
+  groups of wiring capacitors from the extracted netlist showed that the
+  couplings inside the run inverter chain (run to runb 1.5 fF, runb to runp
+  2.4 fF) and runb to vramp (0.25 fF) caused it, and not the coupling between
+  the run and reset chains or the drawn junction areas. They delayed runb and
+  runp at the run edge. Tracks grouped by the direction of their swing with a
+  vss shield between the groups gave -5.48 fC, the inverters raised under
+  the track band -5.14 fC, the vramp drain of the run switch contacted over
+  its lowest 0.5 um -4.93 fC, and taller inverter tops -4.87 fC (slow), kept.
+
+Comparator offset from its wiring
+  The first extractions of the comparator gave a systematic offset of
+  -3 mV and then +4 mV. Unequal band order, met3 columns of different length
+  beside different neighbours, and the strobe and q running beside pre_p
+  caused it: pre_n and pre_p take the latch's kickback through 440 kohm, and
+  0.5 fF more on pre_n moves the offset by 0.6 mV. Twin rows, equal
+  shielded columns and matched track lengths bring it to 0 to -0.25 mV. The
+  bench resolves 0.125 mV.
+
+Comparator bias coupled to the clock
+  bias_n ran beside clk and enable_b (about 7 fF), so every clock edge
+  kicked the tail's bias and the quiescent current read 7 % low. bias_n now
+  has vss on both sides, and the bias group sits next to the tail rows.
+
+Comparator input wire
+  The first layout joined each input's four gate tracks through a strap in
+  the ring's margin: 4.5 fF on inp, 2 fF of it to inn, which raised the ramp
+  bench's parasitic on vramp to 37.4 to 38.4 fF against 40. The tracks are now
+  joined between the pair's gates: 2.8 fF on inp, 0.76 fF of it to inn, with
+  inp and inn equal, and no change of offset.
+
+Trim DAC's extraction in the whole circuit
+  The DAC's layout passes its own configuration, but the whole circuit on
+  its extraction misses rows that the DAC's schematic meets, so
+  signoff/thorncal.toml keeps the schematic (signoff/pending). Figures from
+  ``signoff sim`` of each bench on a copy of the configuration with the DAC
+  extracted, the other blocks as in the table above:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - row
+       - schematic DAC
+       - first layout
+       - second
+       - third, kept
+     * - startup_settle at slow, at most 1 %
+       - 0.83
+       - 3.48
+       - 1.96
+       - 1.53
+     * - ramp_current_ratio at tt, slow, fast, 0.998 to 1.002
+       - 0.9998, 0.9996, 0.9999
+       - 0.9974, 0.9970, 0.9982
+       - 0.9995, 0.9993, 0.9997
+       - 0.9994, 0.9993, 0.9996
+     * - cal_en_step_iout at tt, slow, fast, at most 0.1 %
+       - 0.005, 0.005, 0.004
+       - 0.057, 0.081, 0.046
+       - 0.098, 1.15, 0.101
+       - 0.050, 0.060, 0.051
+     * - background_iout at tt, at most 0.1 %
+       - 0.023
+       - 0.227
+       - 2.39
+       - 0.197
+
+  The first layout put each unit's cascode beside it in the array, so the
+  long wires to the switch row were the cascode drains. About 3 pF of those
+  high-impedance nodes hung on iramp through the switches, behind the ramp's
+  run switch of about 1 Mohm, and out_pc ran through the array beside pg
+  (0.67 pF). Its first cut moved iout by 14 % at a cal_en step, through
+  couplings of a few fF from the ramp half's drains and the logic into the
+  output path, and separate bands with vdd and vss shields brought that to
+  0.08 %. Copies of its merged netlist with groups of capacitors removed
+  showed the cause of every miss: with only the capacitors to vdd and vss
+  kept, startup_settle read 0.30 %, cal_en_step 0.002 % and background_iout
+  0.002 %. With the cascode drains', out_pc's and pc's capacitors removed
+  the current ratio came back (0.9996) but startup_settle (1.81 %) and
+  background_iout (0.245 %) did not.
+
+  The second layout moves the cascodes into rows beside the switch row, puts a vdd track between the two halves' wires in every band
+  and gives pg bands of its own. The couplings between the halves fell from
+  2.0 pF to 38 fF and out_pc's wiring from 1.9 pF to 0.26 pF, and the current
+  ratio is met, but the output cascodes' drain tracks lie side by side in
+  one band with out_pc's contacts beside them (up to 7.4 fF a pair), which
+  moves iout at a cal_en step and through a search. Its startup_settle at
+  slow is 1.91 % with every signal coupling removed and 0.46 % with 1.3 pF
+  more from pc to vdd, which the first layout had from its wiring, so the
+  start-up's settling now depends on pc's own capacitance.
+
+  The third layout joins the cascodes' gates on poly bars contacted at the
+  left edge, runs a vdd track between every two output cascode drains (their
+  largest coupling fell from 6.9 to 0.15 fF), covers the ramp half's cascode
+  rows with a vdd plate (en, iramp, dump and the bit logic to pc from 3.8 to
+  0.46 fF) and leaves 8 um between a bit's ramp side and the next bit's
+  output switches, since couplings of 2 to 6 aF from the ramp half's
+  switch drives into iout gave 1.13 % at a cal_en step at slow. It meets
+  cal_en_step and the current ratio. Scaling pg's wiring in copies of its
+  netlist gave startup_settle 0.81, 0.96, 1.02 and 1.08 % at 0, 0.3, 0.4
+  and 0.5 times its 2.66 pF, so pg must carry under about 0.9 pF of wire,
+  and the gate poly of the 743 l=16 units over the field may hold about
+  1.8 pF of that by the kit's figures (an estimate, not an extraction).
+  1.1 pF added from pc to vdd also meets the row, as an offset of pg's slow
+  tail rather than a faster settling (1.3 pF overshoots to 0.10 %), and is a
+  change of the schematic, left for the next revision. background_iout
+  (0.197 %) came to 0.035 % with the couplings from the ramp half and the
+  logic into the output path removed (47.5 fF), and most likely comes from
+  out_pc's stubs under the ramp units' drain columns at the left edge
+  (1.2 fF behind the 408 kohm filter), which was not yet tried.
+
+Timing of one calibration on the extracted DAC
+  One calibration of the whole circuit at slow took 4 min 35 s of one core
+  with every block extracted (first layout), against 3 min 35 s with the
+  DAC's schematic and the other blocks extracted (``signoff sim`` of the top
+  bench, one thread). Magic extracts the DAC's 1,780 devices in 8 s, and
+  layout/parallel.py merges them to 195 instances, the schematic's 193 and
+  two shorted dummy resistors.
+
+Noise deck on the extracted comparator
+  model/decks/comp_noise.sp named the input device and the load segments
+  by their schematic instances (xin_p, xload_n1), which the extraction
+  numbers. characterise.py now finds them by their nets in the netlist that
+  it runs (the nfet on inp, the res_high_po segments not shorted to vss,
+  through the kit's fixed-width wrapper) and sets them in the deck.
+
+What the drawn blocks change
+  The whole circuit with the extracted core, vgen, ramp and comparator and
+  the DAC's schematic, against the same with only the core extracted (CI
+  run on commit c49d0c3), tt, slow and fast:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - figure
+       - before
+       - drawn blocks
+     * - ramp_parasitic (fF), at most 40
+       - 35.2, 34.8, 35.9
+       - 35.7, 35.3, 36.4
+     * - charge at ramp start (fC), within ±5.85
+       - -4.40, -4.60, -4.54
+       - -4.69, -4.87, -4.82
+     * - charge at ramp stop (fC), within ±5.85
+       - 1.64, 2.34, 1.35
+       - 1.87, 2.77, 1.53
+     * - iramp over iout, 0.998 to 1.002
+       - 0.99975, 0.99957, 0.99989
+       - 0.99978, 0.99960, 0.99991
+     * - comparator offset sigma, 30 samples (mV), at most 3
+       - 2.18, 2.10, 2.26
+       - 1.86, 1.77, 2.02
+     * - trim ratio at code 0 and 255
+       - 0.575, 1.850
+       - 0.575, 1.850
+     * - calibrated error (%)
+       - +0.06, +0.21, -0.32
+       - +0.062, +0.211, -0.316
+     * - calibrated error, 5 mismatch samples (%)
+       - -0.21 to +0.22, -0.22 to +0.62, -0.33 to +0.21
+       - -0.77 to +0.25, -0.64 to +0.78, -0.85 to -0.03
+     * - comparator noise estimate (uV rms)
+       - 409, 342, 484
+       - 216, 189, 249
+
+  The wiring of the extracted ramp (6.2 fF on vramp in place of the 8 fF
+  estimate) and the comparator's inp (2.8 fF) leave the parasitic on vramp
+  0.5 fF above the schematic's. The start charge grew by 0.3 fC from the run
+  chain's remaining couplings. The comparator's offset sigma and the
+  calibrated error over mismatch moved because the extraction lists the
+  comparator's devices in another order with the input pair in fingers, so
+  the same seeds give other draws. The noise estimate halved because the
+  preamp's outputs carry about 20 fF of wiring each, which narrows its noise
+  bandwidth. The trim rows and the current ratio come from the DAC's
+  schematic in both columns.
+
+  vref at the crossing of ff, 1.98 V, 85 C with res and cap high reads
+  0.702 V on the extracted core and vgen against 0.707 V with both
+  schematics (``signoff sim`` of benches/crossings.toml), 2 mV above its
+  0.70 V limit. vgen's extraction does not move it (its resistor carries no
+  current), the extracted core's lower iu does. The drift rows on the
+  extracted core and vgen read "met" in signoff's table (core_temp holds
+  only extracted netlists): 19.0, 38.3 and 42.8 ppm/C, 101.8 ppm/C worst of
+  20 samples, and 19.4, 59.8 and 73.3 ppm/C for I/Vref.
+
+Comparator-pair fault on the layout
+  The planted fault that shrinks the comparator's input pair patched only
+  the schematic. With the comparator extracted, signoff refused the
+  netlist as no extraction of the patched cell and model_yield gave no
+  value, which the fault check does not count as caught. The fault now
+  draws the pair in both schematic and layout with w=0.42 fingers at l=1
+  (w=0.84 l=1), since l=0.5 fingers shorted inp to inn at the joins between
+  the gates. At slow and -20 C two samples gave a yield of 99.4 and 97.8 %.
+
 Run time
 --------
 
-``.ci/run`` on a clean clone with an empty HOME took 22 min 3 s of wall
-time on 8 cores (commit c49d0c3). The run on commit 554b338, which changes
-documents and moves one import, gave the same values in every row in
-22 min 8 s. The set-up (the Python environment, the
-logic for d_cosim, the layout and its extraction, and pytest with 202
-cases) and signoff/core.toml took about 1.5 minutes. The spec check of
-signoff/thorncal.toml took 963 s with 119 CPU minutes of simulation, and
-its four planted faults 283 s. Most of the spec check is the whole circuit:
+``.ci/run`` on a clean clone with an empty HOME took 35 min 58 s of wall
+time on 8 cores on commit ac86f8f, with another job of two to three
+simulations running on the machine beside it (186.7 CPU minutes in all). The
+set-up (the Python environment, the logic for d_cosim, the five layouts and
+their extractions, 209 pytest cases) took about 2 minutes. The spec check of
+signoff/thorncal.toml took 1654 s and its four planted faults 399 s, the
+comparator-pair fault's six model_yield runs on a re-extracted comparator
+being the longest. The five drawn blocks' configurations ran beside it on
+one core each (their spec checks 8 to 264 s, the DAC's the longest). The
+spans of the spec check's run folders, which the other job stretched:
 
 .. list-table::
    :header-rows: 1
@@ -998,35 +1289,37 @@ its four planted faults 283 s. Most of the spec check is the whole circuit:
      - CPU minutes
    * - top (three nominal, fifteen cal_error_mismatch samples)
      - 18
-     - 60.2
+     - 99.9
+   * - model_yield
+     - 6
+     - 26.2
    * - comp (30 samples a corner)
      - 90
-     - 15.7
-   * - background (power-up, then one background search)
+     - 24.7
+   * - background
      - 3
-     - 13.5
-   * - model_check (blocks, drift, whole circuit)
+     - 24.0
+   * - model_check
      - 3
-     - 12.4
-   * - model_yield (blocks with mismatch off, instances, Monte Carlo)
-     - 6
-     - 9.3
-   * - flow (three threads)
+     - 20.1
+   * - flow
      - 1
-     - 2.4
+     - 3.6
    * - every other bench
-     - 300
-     - 5.5
+     - 214
+     - 7.9
 
-The CPU minutes are the spans of each run's folder in that run. An earlier
-clean-clone run on commit 3a08827, with the 128-cycle settle and a mismatch
-deck that still gave the DAC one code (so model_yield failed at once), took
-26 min 24 s, with 21 min 12 s of spec check. Cutting the settle before done
-to 16 cycles shortened every whole-circuit run by 14 us, from 4.6 to
-3.3 CPU minutes for the top bench. The background bench runs the whole
-circuit for 95 us. A separate run of that length costs about 4.5 CPU
-minutes a corner, against the 6 to 7 minutes of a 150 us run, and it stands
-beside the fifteen mismatch samples of the top bench in the schedule.
+The whole circuit with the extracted comparator, ramp and vgen costs about
+10 % more a run than with their schematics, and one calibration on the
+extracted DAC about 28 % more, which is one more reason that the DAC's
+extraction is not yet in the whole circuit. The top bench's step limit was
+5 ns, its print step. A limit of 20 ns, with the clock's edges still
+breakpoints, gave the same calibrated error to seven digits and the same
+code at tt (``signoff sim`` of both decks side by side) in 4 min 2 s
+against 8 min 41 s, so the top bench now runs with it. The background
+bench keeps 5 ns, because its rows take the largest deviation of iout and
+vref over single time points. Dropping samples, corners or rows was not
+considered.
 
 Release
 -------

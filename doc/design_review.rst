@@ -212,8 +212,11 @@ whose first two findings were confirmed on the transistors.
      - medium
      - With BR-1 fixed the wake shrinks to the comparator's bias settling
        (8 cycles). The background bench runs 107 us, about 6 minutes of CPU
-       a corner.
-     - the clean-clone CI time, recorded in the design notes
+       a corner. One calibration on the extracted DAC at slow took 4 min
+       35 s of one core against 3 min 35 s on its schematic, with the DAC's
+       1,780 fingers merged to 195 instances. The drawn blocks' own
+       configurations run beside the whole circuit's.
+     - the clean-clone CI time, recorded in the design notes (Run time)
    * - BR-5
      - At slow with 150 held, two missing clock edges during bit 7's ramp
        push vramp past vref, bit 7 is cleared and the search ends at 0x7F,

@@ -68,45 +68,47 @@ runs or not, at a cost of 3.8 uA of supply current.
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` on commit
-c49d0c3 (`signoff run` on signoff/thorncal.toml and signoff/core.toml). The
-core (start-up and current generator) is simulated from its extracted layout
-in every bench, with Magic's wiring capacitance. The other blocks are
-schematics with estimated wire loads. The column "netlist" says which:
-"extracted core" where the bench holds the core alone, "extracted core +
-schematic" where schematic blocks share the bench.
+ac86f8f (`signoff run` on every configuration in signoff/). The core, vgen,
+the ramp and the comparator are simulated from their extracted layouts in
+every bench, with Magic's wiring capacitance. The trim DAC is drawn and
+checked by its own configuration, but the whole circuit still simulates its
+schematic (signoff/pending), and the logic runs through d_cosim. The only
+estimated wires are the top level's between blocks. The column "netlist"
+says which: "extracted" where every block in the bench is extracted, "extracted, DAC schematic"
+where the DAC's schematic shares the bench.
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high)
 and fast (ff, 1.98 V, 85 C, res and cap low).
 
 | figure | limit | netlist | tt | slow | fast |
 |---|---|---|---|---|---|
-| calibrated error, whole circuit (%) | within ±3 | extracted core + schematic | +0.06 | +0.21 | -0.32 |
-| calibrated error, 5 mismatch samples (%), own row | within ±3 | extracted core + schematic | -0.21 to +0.22 | -0.22 to +0.62 | -0.33 to +0.21 |
-| final trim code | | extracted core + schematic | 88 | 152 | 35 |
-| supply current after calibration (uA) | at most 25 at tt | extracted core + schematic | 17.32 | | |
-| untrimmed current, 20 samples at -20 and 85 C (uA) | 1.4 to 2.6 | extracted core | 1.82 to 1.95 | 1.58 to 1.71 | 2.16 to 2.30 |
-| box drift of the core current, -20 to 85 C (ppm/C) | at most 250 | extracted core + vgen | 19 | 38 | 43 |
-| the same, worst of 20 mismatch samples (ppm/C) | at most 250 | extracted core + vgen | 68 | 69 | 102 |
-| box drift of I/Vref (ppm/C) | stretch, at most 500 | extracted core + vgen | 19 | 60 | 73 |
-| line sensitivity, 1.62 to 1.98 V (%/V) | at most 2 | extracted core | 0.49 | 0.59 | 0.41 |
-| loop gain of the core's loops, -20 and 85 C (dB) | at most -3 | extracted core | -5.4, -9.1 | -5.7, -9.3 | -5.2, -8.8 |
-| current error 20 us after a 10 us supply ramp (%) | at most 1 | extracted core + schematic | 0.018 | 0.80 | 0.000 |
-| output current after a 10 us supply ramp (uA), own row | 1.4 to 2.6 | extracted core + schematic | 1.88 | 1.64 | 2.22 |
-| output current 20 us after a 1 ms supply ramp, -20 and 85 C (uA) | 1.4 to 2.6 | extracted core + schematic | 1.88, 1.88 | 1.64, 1.64 | 2.23, 2.22 |
-| start-up current once both loops run (nA) | at most 20 | extracted core + schematic | 0.009 | 0.008 | 0.012 |
-| Vref (V) | 0.70 to 0.86 | extracted core + schematic | 0.762 | 0.776 | 0.756 |
-| trim ratio at code 0 | at most 0.6 | extracted core + schematic | 0.575 | 0.575 | 0.575 |
-| trim ratio at code 255 | at least 1.8 | extracted core + schematic | 1.850 | 1.850 | 1.850 |
-| comparator offset, sigma of 30 samples (mV) | at most 3 | schematic | 2.18 | 2.10 | 2.26 |
-| capacitance on vramp beyond the MIM (fF), own row | at most 40 | extracted core + schematic | 35.2 | 34.8 | 35.9 |
-| charge at ramp start and stop (fC), own rows | within ±5.85 | extracted core + schematic | -4.40, 1.64 | -4.60, 2.34 | -4.54, 1.35 |
-| iramp over iout below vref, own rows (fast also at 1.62 V) | 0.998 to 1.002 | extracted core + schematic | 0.99975 | 0.99957 | 0.99989, 0.99984 |
-| vramp left after two cycles of reset (mV), own row | at most 1 | extracted core + schematic | 0.0003 | 0.0003 | 0.0004 |
-| ramp half's bits into iramp with cal_en low (nA), own row | at most 20 | extracted core + schematic | -0.001 | -0.000 | -0.004 |
-| iout and vref after cal_en steps with the code held, largest deviation (%), own rows | at most 0.1 | extracted core + schematic | 0.003, 0.027 | 0.003, 0.021 | 0.002, 0.035 |
-| background search: code against the power-up code (LSB), own row | at most 1 | extracted core + schematic | 0 (88) | 0 (152) | 0 (35) |
-| background search: iout and vref, largest deviation (%), own rows | at most 0.1 | extracted core + schematic | 0.015, 0.035 | 0.011, 0.027 | 0.030, 0.067 |
+| calibrated error, whole circuit (%) | within ±3 | extracted, DAC schematic | +0.06 | +0.21 | -0.32 |
+| calibrated error, 5 mismatch samples (%), own row | within ±3 | extracted, DAC schematic | -0.77 to +0.25 | -0.64 to +0.78 | -0.85 to -0.03 |
+| final trim code | | extracted, DAC schematic | 88 | 152 | 35 |
+| supply current after calibration (uA) | at most 25 at tt | extracted, DAC schematic | 17.32 | | |
+| untrimmed current, 20 samples at -20 and 85 C (uA) | 1.4 to 2.6 | extracted | 1.82 to 1.95 | 1.58 to 1.71 | 2.16 to 2.30 |
+| box drift of the core current, -20 to 85 C (ppm/C) | at most 250 | extracted | 19 | 38 | 43 |
+| the same, worst of 20 mismatch samples (ppm/C) | at most 250 | extracted | 68 | 69 | 102 |
+| box drift of I/Vref (ppm/C) | stretch, at most 500 | extracted | 19 | 60 | 73 |
+| line sensitivity, 1.62 to 1.98 V (%/V) | at most 2 | extracted | 0.49 | 0.59 | 0.41 |
+| loop gain of the core's loops, -20 and 85 C (dB) | at most -3 | extracted | -5.4, -9.1 | -5.7, -9.3 | -5.2, -8.8 |
+| current error 20 us after a 10 us supply ramp (%) | at most 1 | extracted, DAC schematic | 0.019 | 0.83 | 0.000 |
+| output current after a 10 us supply ramp (uA), own row | 1.4 to 2.6 | extracted, DAC schematic | 1.88 | 1.64 | 2.22 |
+| output current 20 us after a 1 ms supply ramp, -20 and 85 C (uA) | 1.4 to 2.6 | extracted, DAC schematic | 1.88, 1.88 | 1.64, 1.64 | 2.23, 2.22 |
+| start-up current once both loops run (nA) | at most 20 | extracted, DAC schematic | 0.009 | 0.008 | 0.012 |
+| Vref (V) | 0.70 to 0.86 | extracted | 0.762 | 0.776 | 0.756 |
+| trim ratio at code 0 | at most 0.6 | extracted core + DAC schematic | 0.575 | 0.575 | 0.575 |
+| trim ratio at code 255 | at least 1.8 | extracted core + DAC schematic | 1.850 | 1.850 | 1.850 |
+| comparator offset, sigma of 30 samples (mV) | at most 3 | extracted | 1.86 | 1.77 | 2.02 |
+| capacitance on vramp beyond the MIM (fF), own row | at most 40 | extracted, DAC schematic | 35.7 | 35.3 | 36.4 |
+| charge at ramp start and stop (fC), own rows | within ±5.85 | extracted, DAC schematic | -4.69, 1.87 | -4.87, 2.77 | -4.82, 1.53 |
+| iramp over iout below vref, own rows (fast also at 1.62 V) | 0.998 to 1.002 | extracted, DAC schematic | 0.99978 | 0.99960 | 0.99991, 0.99988 |
+| vramp left after two cycles of reset (mV), own row | at most 1 | extracted, DAC schematic | 0.0004 | 0.0004 | 0.0005 |
+| ramp half's bits into iramp with cal_en low (nA), own row | at most 20 | extracted core + DAC schematic | -0.001 | -0.000 | -0.004 |
+| iout and vref after cal_en steps with the code held, largest deviation (%), own rows | at most 0.1 | extracted, DAC schematic | 0.005, 0.025 | 0.005, 0.020 | 0.004, 0.033 |
+| background search: code against the power-up code (LSB), own row | at most 1 | extracted, DAC schematic | 0 (88) | 0 (152) | 0 (35) |
+| background search: iout and vref, largest deviation (%), own rows | at most 0.1 | extracted, DAC schematic | 0.023, 0.037 | 0.012, 0.029 | 0.032, 0.070 |
 | model's final code against the transistors' (LSB) | at most 1 | model | 0 (code 88) | 0 (code 152) | 0 (code 35) |
-| model's yield within ±3 %, 1.62 V, -20 and 85 C, 3 samples each (%) | at least 99 | model | | 100 (99th percentile of the error 0.94 to 1.20 %, 95 % lower bound 99.985) | |
+| model's yield within ±3 %, 1.62 V, -20 and 85 C, 3 samples each (%) | at least 99 | model | | 100 (99th percentile of the error 1.14 to 1.30 %) | |
 | logic bench failures and unknown outputs after reset | 0 | RTL in Icarus | 0, 0 | | |
 | worst setup and hold slack over slow and fast Liberty (ns), routed violations | at least 0, 0 | routed logic | 65.66, 0.112, 0 | | |
 
@@ -123,35 +125,95 @@ doc/design_notes.rst. The logic's flow is described in flow/README.rst.
 
 ## Layout
 
+Every analog block is drawn by a gdstk script of its own in layout/, which
+`make layout` writes to build/layout/BLOCK.gds. `make extracted` runs
+Magic's extraction of each through `signoff extract` and merges the
+parallel fingers of each device (layout/parallel.py), so that the benches
+run in minutes. Each block has a configuration of kind analog,
+signoff/BLOCK.toml, which checks it alone (Magic and KLayout DRC, netgen
+LVS, extraction and one row on the block alone), and its layout key in
+signoff/thorncal.toml, so that every bench of the whole circuit simulates
+its extraction. Devices stand in rows of shared diffusion. Every source,
+drain and gate contact rises on met1 to a met2 track beside its row, and the
+tracks of a net used in more than one place meet on a met3 column, where
+the ports are labelled. Each NMOS group sits in a p+ ring tied to vss and
+each PMOS group in an n+ ring tied to vdd, with a tap stripe in every track
+band. The layers and the contact, via, ring, resistor and MIM shapes that
+every script uses are in layout/shapes.py.
+
+| block | script | area (um²) | extracted wiring (pF) | row on the block alone | tt, slow, fast |
+|---|---|---|---|---|---|
+| core | layout/core.py | 99,657 | 11.8 | current into 0.77 V, 1.4 to 2.6 uA | 1.878, 1.636, 2.220 |
+| trim_dac | layout/trim_dac.py | 149,851 | 25.0 | iout at code 255 over code 0, 3.185 to 3.249 | 3.2173, 3.2173, 3.2173 |
+| vgen | layout/vgen.py | 6,380 | 0.46 | vref at 1.9 uA, 0.70 to 0.86 V | 0.764, 0.798, 0.727 |
+| ramp | layout/ramp.py | 3,488 | 0.05 | capacitance on vramp at 0.9 uA, 4.3 to 5.7 pF | 5.008, 5.626, 4.424 |
+| comp | layout/comp.py | 19,197 | 0.93 | systematic offset, within ±1 mV | -0.125, 0.000, -0.250 |
+
+The figures come from `signoff run` of each block's configuration on the
+extracted layout in the clean-clone CI run on commit ac86f8f, the DAC's
+from `signoff run signoff/trim_dac.toml` on its third layout (commit
+43b0f21). Every configuration ends with SIGNOFF PASS. 455 fF of vgen's wiring is Magic counting the met4 over its MIM
+plates as capacitance to the bottom plate, which the top plate shields.
+
 ![core layout](doc/core_layout.png)
 
-The core is drawn by layout/core.py as one flat cell, which `make layout`
-writes to build/layout/core.gds. `make extracted` runs Magic's extraction
-through `signoff extract` and merges the parallel fingers of each device
-(layout/parallel.py), so that the benches run in minutes. Devices stand in
-rows of shared diffusion. Every source, drain and gate contact rises on met1
-to a met2 track beside its row, and the tracks of a net used in more than one
-place meet on a met3 bus, where the ports and the probed nets (pa, na, pb,
-nbd, sb) are labelled. Each NMOS group sits in a p+ ring tied to vss and each
-PMOS group in an n+ ring tied to vdd, with a tap stripe in every track band
-for the latch-up rules. The start-up's pull-up has its own well on vsu.
-
-| group | arrangement |
+| group of the core | arrangement |
 |---|---|
 | loop A | xma1 (4 units) and xma3 between the two halves of xma2 (32) in each of two rows, dummies at the ends |
 | loop B | xmb5 and xmb1 units as 5 1 5 1 5 between dummies, two rows of xmb2 (128) above and two below |
 | resistors | xra as 5 and xrb as 23 straight segments of about 31 um, xrb split around xra, a shorted dummy at each end |
 | PMOS mirrors | xpa3 and xpa4, and xpb3 and xpb4, mirrored about a shared vdd with their cascodes outside, xpa5 and xpa6 beside them, dummies at the ends |
-| DAC units | a block four pairs wide beside the other groups, pg and iu pairs alternating, dummies at the ends |
+| pg and iu units | a block four pairs wide beside the other groups, pg and iu pairs alternating, dummies at the ends |
 
-signoff/core.toml checks the drawn core alone (Magic and KLayout DRC, netgen
-LVS, extraction, the core_iu bench and the planted layout fault), and ends
-with SIGNOFF PASS in the run above. The cell is 99,657 um² with 11.8 pF of
-extracted wiring capacitance, about 2.05 pF of it on pg. Its current into
-0.77 V is 1.88, 1.64 and 2.22 uA at tt, slow and fast. The kit's
-res_high_po model gives every segment its own head, so the segmented
-resistors are about 3 % higher than single ones, and xrb was retuned on the
-extracted core.
+The core's start-up pull-up has its own well on vsu. The kit's res_high_po
+model gives every segment its own head, so the segmented resistors are
+about 3 % higher than single ones, and xrb was retuned on the extracted
+core.
+
+![trim DAC layout](doc/trim_dac_layout.png)
+
+The trim DAC's 743 units of both halves stand in one array of 47 rows of
+eight slots, with a dummy unit at each row end and a dummy row at the top
+and bottom. Each slot holds one bit's output unit and ramp unit on one
+diffusion around a shared vdd source, so the halves alternate unit by unit,
+and every other column is mirrored. Each bit fills whole rows placed in pairs
+about the centre row (bit 3 is the centre row, and bits 0 to 2 with the half
+unit share two mixed rows beside it, slot for slot symmetric), so every
+bit's centroid lies within 1.5 um of the array's centre, bit 0's single
+units aside. Each bit and half's cascodes stand on one island of shared
+diffusion in rows below the array, the output half's above the switch row
+and the ramp half's below it, so that the long wires through the array are
+the units' drains, which the cascodes hold. The cascodes' gates join on
+poly bars contacted at the left edge, a vdd track runs between every two
+output cascode drains, a vdd plate covers the ramp half's cascode rows, and
+8 um separate one bit's ramp side from the next bit's output switches.
+The switches, the bit inverters and the ramp half's gating stand in one row
+along the bottom edge, and the four filter resistors at the left between
+dummies. In the array's track bands a vdd track separates the output half's
+wires from the ramp half's.
+
+The whole circuit still simulates the DAC's schematic. On the DAC's
+extraction it misses two rows that the schematic meets (signoff/pending
+and doc/design_notes.rst, Drawn blocks): the current's settling after the
+supply ramp at slow (1.53 % against 1 %), which pg's 2.7 pF of wiring sets,
+and iout's largest deviation through a background search (0.197 % against
+0.1 %).
+
+![comparator layout](doc/comp_layout.png)
+
+The comparator's input pair and the latch's input pair are each drawn as two
+w=2 fingers a side in two crossed rows (ABAB over BABA) between dummies, and
+every differential row of the preamp and the latch has a twin row with set
+and reset exchanged, so that both sides see the same wiring. The eight load
+segments alternate between the two sides, between two shorted dummies.
+
+![vgen layout](doc/vgen_layout.png) ![ramp layout](doc/ramp_layout.png)
+
+vgen's lvt diode sits in its own ring beyond the filter resistor, 12.6 um
+from the plates, and the resistor lies between two shorted dummies. The
+ramp's four plates stand in a square with the reset and run switches below
+the middle of its lower edge, and vramp rises from their drains on one met4
+strip up the gap between the plates toward the comparator.
 
 ## Use
 
@@ -163,15 +225,15 @@ failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make calibrate` | builds the logic for d_cosim and the extracted core, and runs one calibration of the whole circuit at the typical corner, printing its figures |
+| `make calibrate` | builds the logic for d_cosim and the extracted blocks, and runs one calibration of the whole circuit at the typical corner, printing its figures |
 | `make test` | makes the Python environment, builds the logic and the extracted core, runs pytest and then `signoff run` on every configuration in signoff/ |
 | `make gmid` | regenerates the gm/ID tables in sizing/ |
 | `make loops` | regenerates the loop table in sizing/ and ranks the loop pairs |
 | `make drift-terms` | ranks each core device's share of the drift spread under mismatch |
 | `make -j 5 crossings` | runs each block's shortest bench once at the crossings of the ranges, outside CI, and writes build/crossings/table.md |
-| `make layout` | draws the core into build/layout/core.gds |
-| `make extracted` | extracts the drawn core and merges its parallel fingers into build/extracted/core_merged.spice, the netlist the benches simulate |
-| `make layout-picture` | redraws doc/core_layout.png from that GDS |
+| `make layout` | draws every block into build/layout/BLOCK.gds |
+| `make extracted` | extracts every drawn block and merges its parallel fingers into build/extracted/BLOCK_merged.spice, the netlists the benches simulate |
+| `make layout-picture` | redraws doc/BLOCK_layout.png from those GDS files |
 | `make flow` | takes the calibration logic through OpenROAD-flow-scripts into build/flow and prints its slacks and routing violations |
 | `make flow-picture` | runs the flow and redraws doc/logic_routed.png from its GDS |
 | `make -j 4 records` | runs the model's long records outside CI (every code of the DAC, the error against temperature after a calibration at each end, 100,000 dies of yield, one traced calibration, the search charge and recalibration periods) into build/records |
