@@ -199,14 +199,14 @@ with the least margin over all corners, samples and temperatures. The
 corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high)
 and fast (ff, 1.98 V, 85 C, res and cap low). Where a row sweeps
 temperature or draws mismatch samples, the cell gives the range of its
-values. The column "from" names the netlist. "extracted core" is the drawn
-core (start-up and current generator) from Magic's extraction, alone in its
-bench. "extracted core, schematic blocks" adds the DAC, vgen, the ramp, the
-comparator and the top level as schematics with estimated wire loads, and
-the calibration logic through d_cosim. "model" is the Python model fed by
-block runs of the same netlists at the same corner. The core's own
-configuration, signoff/core.toml, adds DRC, LVS and the core's current into
-0.77 V (1.88, 1.64 and 2.22 uA at tt, slow and fast).
+values. The column "from" names the netlist. "extracted blocks" means that
+every block in the bench is simulated from Magic's extraction of its drawn
+layout. "extracted blocks, DAC schematic" means that the trim DAC's
+schematic shares the bench, as in every bench of the whole circuit. The top
+level's wires between blocks are estimates, and the calibration logic runs
+through d_cosim. "model" is the Python model fed by block runs of the same
+netlists at the same corner. Each block's own configuration in signoff/
+adds DRC, LVS and one row on the block alone (Layout).
 
 .. include:: datasheet_rows.rst
 
