@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Generates the simulation netlist of the drawn core from Magic's extraction.
+"""Generates the simulation netlist of a drawn block from Magic's extraction.
 
 Parallel fingers of one device (same model, W, L, gate, bulk and the same two diffusion
 nets) become one instance with m and mult, as the schematic writes them, and devices whose
 four terminals sit on one net are left out. Every wiring capacitor is kept. The extracted
-core has about 1,500 fingers, which made one calibration of the whole circuit run for
-longer than its bench allows.
+core has about 1,500 fingers and the trim DAC 1,780, which would make one calibration of
+the whole circuit run for longer than its bench allows.
 """
 import re
 import sys

@@ -6,6 +6,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import shapes  # noqa: E402
 from shapes import LAYERS, TEXT, contacts, rect, resistor, snap, square  # noqa: E402
 
 UNIT_W, UNIT_L = 0.42, 16
@@ -173,33 +174,12 @@ def wire_diffusions(placed, y, below, above, mode, skip=()):
 
 
 def taps(x0, y, x1, kind):
-    """a tap stripe across a group, joined to its ring by li, so no diffusion is far from a tap"""
-    box("tap", x0, y, x1, y + 0.34)
-    box("li", x0, y, x1, y + 0.34)
-    box("psdm" if kind == "p" else "nsdm", x0, y - 0.125, x1, y + 0.465)
-    for index in range(int((x1 - x0 - 1.0) / 0.5)):
-        square(cell, "licon", x0 + 0.75 + index * 0.5, y + 0.17, 0.085)
+    shapes.taps(cell, x0, y, x1, kind)
 
 
 def ring(x0, y0, x1, y1, kind, net):
-    """tap ring with contacts and met1, tied to the net's tracks where they cross it"""
-    plus = "psdm" if kind == "p" else "nsdm"
-    sides = [(x0, y0, x1, y0 + 0.34), (x0, y1 - 0.34, x1, y1), (x0, y0, x0 + 0.34, y1), (x1 - 0.34, y0, x1, y1)]
-    for a, b, c, d in sides:
-        box("tap", a, b, c, d)
-        box("li", a, b, c, d)
-        box("met1", a, b, c, d)
-        box(plus, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
-    for index in range(int((x1 - x0 - 0.6) / 0.5) + 1):
-        for y in (y0 + 0.17, y1 - 0.17):
-            square(cell, "licon", x0 + 0.3 + index * 0.5, y, 0.085)
-            square(cell, "mcon", x0 + 0.3 + index * 0.5, y, 0.085)
-    for index in range(int((y1 - y0 - 1.2) / 0.5) + 1):
-        for x in (x0 + 0.17, x1 - 0.17):
-            square(cell, "licon", x, y0 + 0.6 + index * 0.5, 0.085)
-            square(cell, "mcon", x, y0 + 0.6 + index * 0.5, 0.085)
-    if kind == "n":
-        box("nwell", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    """tap ring tied to the net's tracks where they cross it"""
+    shapes.ring(cell, x0, y0, x1, y1, kind)
     for (name, y), span in tracks.items():
         # a track that reaches the ring's left side, or starts right of it and is drawn out to it
         if name == net and y0 < y < y1 and span and (span[0] <= x0 + 0.17 <= span[1] or span[0] > x0):
