@@ -131,9 +131,9 @@ Magic's extraction of each through `signoff extract` and merges the
 parallel fingers of each device (layout/parallel.py), so that the benches
 run in minutes. Each block has a configuration of kind analog,
 signoff/BLOCK.toml, which checks it alone (Magic and KLayout DRC, netgen
-LVS, extraction and one row on the block alone), and its layout key in
-signoff/thorncal.toml, so that every bench of the whole circuit simulates
-its extraction. Devices stand in rows of shared diffusion. Every source,
+LVS, extraction and one row on the block alone). Every block but the trim
+DAC has its layout key in signoff/thorncal.toml, so that every bench of the
+whole circuit simulates its extraction. Devices stand in rows of shared diffusion. Every source,
 drain and gate contact rises on met1 to a met2 track beside its row, and the
 tracks of a net used in more than one place meet on a met3 column, where
 the ports are labelled. Each NMOS group sits in a p+ ring tied to vss and
@@ -152,8 +152,9 @@ every script uses are in layout/shapes.py.
 The figures come from `signoff run` of each block's configuration on the
 extracted layout in the clean-clone CI run on commit ac86f8f, the DAC's
 from `signoff run signoff/trim_dac.toml` on its third layout (commit
-43b0f21). Every configuration ends with SIGNOFF PASS. 455 fF of vgen's wiring is Magic counting the met4 over its MIM
-plates as capacitance to the bottom plate, which the top plate shields.
+43b0f21). Every configuration ends with SIGNOFF PASS. 455 fF of vgen's
+wiring is Magic counting the met4 over its MIM plates as capacitance to the
+bottom plate, which the top plate shields.
 
 ![core layout](doc/core_layout.png)
 
