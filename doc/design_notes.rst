@@ -787,7 +787,16 @@ Long records
    temperature) gave 100 % within ±3 % at -20 and 85 C, with a one-sided
    95 % lower bound of 99.997 %. The 99th percentile of the error was 1.10
    to 1.22 %, the 99.99th 1.68 to 1.83 %, the worst die 1.76 to 2.27 %, and
-   the error's sigma 0.40 to 0.45 %. One traced calibration at tt
+   the error's sigma 0.40 to 0.45 %. The 256-code record of the DAC ran
+   again on its third layout's extraction (a copy of benches/records.toml
+   with the DAC's layout key, outside CI, next to the CI run on 1aa7ba0):
+   largest DNL and INL of iout 0.0032 and 0.0023 LSB at tt, 0.0051 and
+   0.0032 at slow, 0.0027 and 0.0025 at fast, of iramp 0.0043 and 0.0027,
+   0.0051 and 0.0033, 0.0046 and 0.0025, every code monotonic, and the sum
+   of bits within 0.0018, 0.0015 and 0.0027 LSB, as on the schematic. Its
+   first attempt, at the lowest priority beside a CI run and another job,
+   did not finish within the bench's 20 minutes, so the copy gives it three
+   times that. One traced calibration at tt
    (datasheet_search) ended at code 88 with +0.062 %. The recalibration
    record's tables of average current and recalibration period are in the
    datasheet.
@@ -1270,8 +1279,13 @@ Comparator-pair fault on the layout
 Run time
 --------
 
-``.ci/run`` on a clean clone with an empty HOME took 35 min 58 s of wall
-time on 8 cores on commit ac86f8f, with another job of two to three
+``.ci/run`` on a clean clone with an empty HOME took 33 min 15 s of wall
+time on 8 cores on commit 1aa7ba0 (182.7 CPU minutes, spec check 1367 s,
+faults 522 s, every configuration SIGNOFF PASS, the same value in every
+row as on ac86f8f but idd at tt, 17.3195 against 17.3199 uA), with three
+records of the extracted DAC's linearity running beside it at the lowest
+priority. That is over the 30-minute aim by 3 minutes. The run before, on
+commit ac86f8f, took 35 min 58 s, with another job of two to three
 simulations running on the machine beside it (186.7 CPU minutes in all). The
 set-up (the Python environment, the logic for d_cosim, the five layouts and
 their extractions, 209 pytest cases) took about 2 minutes. The spec check of
