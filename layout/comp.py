@@ -395,10 +395,7 @@ def main(path):
         raise SystemExit("the loads changed the bus order")
     buses(bus, order, ["vdd", "vss", "pg", "pc", "inp", "inn", "clk", "en", "out"])
 
-    library = gdstk.Library("comp")
-    library.add(cell)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(path)
+    shapes.write(cell, path)
 
 
 if __name__ == "__main__":

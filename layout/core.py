@@ -394,10 +394,7 @@ def main(path):
         strap(small[name], array[name], y)
     draw_columns(small)
     draw_columns(array)
-    library = gdstk.Library("core")
-    library.add(cell)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(path)
+    shapes.write(cell, path)
 
 
 if __name__ == "__main__":

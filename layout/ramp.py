@@ -201,10 +201,7 @@ def main(path):
         track = next(track for other, track in tracks if other == name)
         label(cell, name, sum(tracks[(name, track)]) / 2, track, "met2")
 
-    library = gdstk.Library("ramp")
-    library.add(cell)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(path)
+    shapes.write(cell, path)
 
 
 if __name__ == "__main__":

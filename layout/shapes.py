@@ -1,4 +1,6 @@
 """sky130 layers and the contact, tap, resistor and mim shapes that the block scripts share."""
+from pathlib import Path
+
 import gdstk
 
 LAYERS = {
@@ -9,6 +11,14 @@ LAYERS = {
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
 }
 TEXT = {"li": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71}   # label layers, datatype 5
+
+
+def write(cell, path):
+    """the cell alone in a library, written to path"""
+    library = gdstk.Library(cell.name)
+    library.add(cell)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
 
 
 def snap(value):

@@ -477,6 +477,17 @@ def band_rows(top, count, stripes):
     return top, ys
 
 
+def place_side(x, sides):
+    """one side of a switch cell, its pfets and nfets from x; returns its right edge"""
+    edge = x
+    for islands, y, (below, above) in sides:
+        if islands:
+            placed = mos(x, y, islands, below, above, None, SD_SWITCH)
+            wire_diffusions(placed, y, below, above, None)
+            edge = max(edge, placed[-1][1])
+    return edge
+
+
 # filter resistors
 
 def filters(x, y):
@@ -505,8 +516,6 @@ def filters(x, y):
         box("met1", top_pad[0] - 0.15, top_pad[1], top_pad[0] + 0.15, top)
         box("met1", bottom_pad[0] - 0.15, y, bottom_pad[0] + 0.15, bottom_pad[1])
     return pads[1][1], pads[FILTERS][1], (x, y, right, top)
-
-
 
 
 # the block
@@ -598,21 +607,12 @@ def main(path, report=True):
         out_columns, ramp_columns = cell_columns(bit)
         pfet_bands = band_tracks(s0, "S0", bit), band_tracks(s1, "S1", bit)
         nfet_bands = band_tracks(n0, "N0", bit), band_tracks(n1, "N1", bit)
-        edge = cx
-        for islands, y, (below, above) in ((out_p, pfet_y, pfet_bands), (out_n, nfet_y, nfet_bands)):
-            if islands:
-                placed = mos(cx, y, islands, below, above, None, SD_SWITCH)
-                wire_diffusions(placed, y, below, above, None)
-                edge = max(edge, placed[-1][1])
+        edge = place_side(cx, ((out_p, pfet_y, pfet_bands), (out_n, nfet_y, nfet_bands)))
         first = edge + 1.0
         for offset, net in enumerate(out_columns):
             columns.setdefault(net, []).append(first + offset * BUS)
         start = first + len(out_columns) * BUS + (FIXED_SPACE if bit == "f" else SIDE_SPACE)
-        edge = start
-        for islands, y, (below, above) in ((ramp_p, pfet_y, pfet_bands), (ramp_n, nfet_y, nfet_bands)):
-            placed = mos(start, y, islands, below, above, None, SD_SWITCH)
-            wire_diffusions(placed, y, below, above, None)
-            edge = max(edge, placed[-1][1])
+        edge = place_side(start, ((ramp_p, pfet_y, pfet_bands), (ramp_n, nfet_y, nfet_bands)))
         first = edge + 1.0
         for offset, net in enumerate(ramp_columns):
             columns.setdefault(net, []).append(first + offset * BUS)
@@ -697,10 +697,7 @@ def main(path, report=True):
         ["cal_en", "iout", "iramp"]
     buses(columns, ports, stubs)
 
-    library = gdstk.Library("trim_dac")
-    library.add(cell)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(path)
+    shapes.write(cell, path)
     if report:
         spread(rows, inner, row_y[1:-1])
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).parent))
+import shapes  # noqa: E402
 from shapes import contacts, label, mim, rect, ring, resistor, square, via1, via2, via3  # noqa: E402
 
 PLATE = 24.85
@@ -121,10 +122,7 @@ def main(path):
     rect(cell, "met2", diode_ring, diode_top + 1.0, diode_right, diode_top + 1.3)
     label(cell, "vdd", diode_ring + 1.0, diode_top + 1.15, "met2")
 
-    library = gdstk.Library("vgen")
-    library.add(cell)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(path)
+    shapes.write(cell, path)
 
 
 if __name__ == "__main__":

@@ -114,8 +114,10 @@ def noise_deck(folder, netlist):
     """The noise deck with the instance paths of this netlist's comparator."""
     pair, loads = noise_names(netlist)
     text = (DECKS / "comp_noise.sp").read_text()
-    text = re.sub(r"^set pair = .*$", f"set pair = {pair}", text, count=1, flags=re.M)
-    text = re.sub(r"^set loads = .*$", f"set loads = ( {' '.join(loads)} )", text, count=1, flags=re.M)
+    for name, value in (("pair", pair), ("loads", f"( {' '.join(loads)} )")):
+        text, found = re.subn(rf"^set {name} = .*$", f"set {name} = {value}", text, count=1, flags=re.M)
+        if not found:
+            raise ModelInputError(f"no 'set {name}' line in comp_noise.sp")
     deck = Path(folder) / "comp_noise.sp"
     deck.write_text(text)
     return deck
