@@ -75,7 +75,9 @@ checked by its own configuration, but the whole circuit still simulates its
 schematic (signoff/pending), and the logic runs through d_cosim. The only
 estimated wires are the top level's between blocks. The column "netlist"
 says which: "extracted" where every block in the bench is extracted, "extracted, DAC schematic"
-where the DAC's schematic shares the bench.
+where the DAC's schematic shares the bench. The start-up settling row's
+0.83 % at slow is the DAC's schematic: on the drawn DAC that row fails at
+slow, at 1.53 % (Layout, below).
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high)
 and fast (ff, 1.98 V, 85 C, res and cap low).
 
