@@ -394,11 +394,20 @@ Known limits
 
 Every row of the specification is met in the run that the table names, but
 the current's settling after a supply ramp fails at slow on the drawn trim
-DAC (below), since that run simulates the DAC's schematic. signoff/pending
-holds it as one item of the project's own, the trim DAC's extraction in the
-whole circuit. Below, that miss comes third; the other items are thin
-margins or effects that no row holds.
+DAC (first item below), since that run simulates the DAC's schematic.
+signoff/pending holds it as one item of the project's own, the trim DAC's
+extraction in the whole circuit. The other items are thin margins or
+effects that no row holds.
 
+* On the drawn trim DAC the current is 1.53 % from its final value 20 us
+  after a 10 us supply ramp at the slow corner, which fails the 1 % limit
+  (0.83 % with the DAC's schematic, in the table's run), because pg carries
+  the gates of every DAC unit and the output half's cascode gate sits
+  behind its 408 kohm filter. It comes within 1 % 20.8 us after the ramp
+  and within 0.033 % 32 us after it, so the wait of 32 us before the search
+  covers it. The figures come from the startup bench at slow on commit
+  1abdb49 with every analog block extracted, the DAC's included (design
+  notes, Drawn blocks).
 * vramp carries about 46 fF beyond the MIM in the whole circuit, of which
   10 fF is the top level's wire estimate, against the 40 fF line of the
   error budget. The ramp bench's own row (at most 40 fF) holds the ramp and
@@ -410,17 +419,6 @@ margins or effects that no row holds.
   real part can therefore end one code lower in a few calibrations out of
   a thousand, a step of 0.37 % of the current. The model's yield draws that
   noise.
-* On the drawn trim DAC the current is 1.53 % from its final value 20 us
-  after a 10 us supply ramp at the slow corner, which fails the 1 % limit
-  (0.83 % with the DAC's schematic, in the table's run), because pg carries
-  the gates of every DAC unit and the output half's cascode gate sits
-  behind its 408 kohm filter. It comes within 1 % 20.8 us after the ramp
-  and within 0.033 % 32 us after it, so the wait of 32 us before the search
-  covers it. These figures come from ``signoff sim`` of the startup bench at
-  slow on commit 1abdb49, with a copy of signoff/thorncal.toml that adds
-  the DAC's layout key (every analog block extracted); the times to 1 % and
-  at 32 us come from the same deck run to 100 us, whose final value is
-  within 0.002 % of the bench's average from 55 to 60 us.
 * The ramp half of the DAC and the comparator's bias conduct between
   searches, so that a background search leaves iout and vref still. They
   cost 3.8 uA of the supply current at tt. Holding the output half and iu
@@ -446,7 +444,7 @@ margins or effects that no row holds.
   extracted layouts, and the top level's wires between blocks are
   estimates. The trim DAC is drawn and passes DRC and LVS, but the whole
   circuit simulates its schematic, because on its extraction the current's
-  settling after the supply ramp (1.53 % at slow) and iout through a
+  settling after the supply ramp (first item) and iout through a
   background search (0.197 % at tt) miss their rows (design notes, Drawn
   blocks). The calibration logic is routed
   but its layout is not part of the analog netlist.

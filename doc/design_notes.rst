@@ -1194,11 +1194,12 @@ Trim DAC's extraction in the whole circuit
   (1.2 fF behind the 408 kohm filter), which was not yet tried.
 
   The startup bench at slow on the third layout, rerun on commit 1abdb49
-  (``signoff sim`` on the copy of the configuration, then the same deck
-  run to 100 us in ngspice): 1.53 % at 20 us after the supply ramp, within
-  1 % from 20.8 us and 0.033 % at 32 us, when the search may start; the
-  final value at 100 us is within 0.002 % of the bench's average from 55 to
-  60 us. The datasheet's known limits give these figures.
+  (``signoff sim`` on a copy of signoff/thorncal.toml that adds the DAC's
+  layout key, then the same deck run to 100 us in ngspice): 1.53 % at
+  20 us after the supply ramp, within 1 % from 20.8 us, and 0.033 % at
+  32 us, the earliest that the search starts; the final value at 100 us is
+  within 0.002 % of the bench's average from 55 to 60 us. The datasheet's
+  known limits give these figures.
 
 Timing of one calibration on the extracted DAC
   One calibration of the whole circuit at slow took 4 min 35 s of one core
